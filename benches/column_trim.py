@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Start-up search of one column through the controller, then its offset by bisection."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim_search  # noqa: E402
+from trim_search import MeasurementError  # noqa: E402
+
+PERIOD = 10.0
+HALF = PERIOD / 2
+EDGE = 0.1
+FIRST_EDGE = 3.0
+SAE_DELAY = 1.4
+STEP_DELAY = 0.3
+CALIBRATION_NS = 10.4
+RELEASE_NS = 12.5
+# Codes and steps change in the low phase, this long before the next rising edge.
+SETUP_NS = 2.5
+MAX_STEP_NS = 1.0
+# Bench step levels in volts, about 77 mV of input a volt, and the steps of each
+# bisection, all of which resolve about 0.45 mV. The brackets of codes 0 and 31
+# reach from the trip level of code 16 to the full scale of the step.
+FINAL_BRACKET = (0.75, 8)
+MIDDLE_BRACKET = (1.5, 9)
+FULL_SCALE = 3.0
+END_STEPS = 9
+# each bisection may try both ends of its bracket after its steps
+TRIALS = FINAL_BRACKET[1] + MIDDLE_BRACKET[1] + 2 * END_STEPS + 8
+VVP = "build/rtl/sram_calibration.vvp"
+COSIM = "spice/sram_calibration_cosim.spice"
+KIT_CELLS = ["sg13g2_buf_1"]
+TRIM_BITS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+
+
+def rising(cycle):
+    return FIRST_EDGE + PERIOD * cycle
+
+
+def first_falling_edge_after(time):
+    edge = FIRST_EDGE + HALF
+    while edge < time:
+        edge += PERIOD
+    return edge
+
+
+# two edges of the release synchroniser, then one decision an edge
+DECISIONS = [first_falling_edge_after(RELEASE_NS) + PERIOD * (2 + bit) for bit in range(5)]
+FIRST_TRIAL_CYCLE = round((DECISIONS[-1] - HALF - FIRST_EDGE) / PERIOD) + 1
+END_NS = rising(FIRST_TRIAL_CYCLE + TRIALS)
+
+
+def pwl(points):
+    """A PWL source text from (ns, level) pairs, each change with a 100 ps edge."""
+    out, level = [f"0 {points[0][1]}"], points[0][1]
+    for time, new in points[1:]:
+        if new != level:
+            out.append(f"{time:.3f}n {level} {time + EDGE:.3f}n {new}")
+            level = new
+    return "pwl(" + " ".join(out) + ")"
+
+
+def every_cycle(first, high, low, rise_at, fall_at):
+    """High from rise_at to fall_at after the rising edge of every cycle from first on."""
+    points = []
+    for cycle in range(first, FIRST_TRIAL_CYCLE + TRIALS + 1):
+        points += [(rising(cycle) + rise_at, high), (rising(cycle) + fall_at, low)]
+    return points
+
+
+def phases():
+    """Control levels of the column and the clock and reset of the controller.
+
+    Cycle 0 reads row 0. The column then enters calibration cycles, with SMP
+    and CAL closed in the low phase, as sram_control makes them while CAL_EN is
+    high. The controller is in reset from the start, so that its outputs are
+    defined during the read.
+    """
+    high, low = "{vdd}", "0"
+    read_end = rising(0) + HALF
+    return {
+        "CLK": [(0, low)] + every_cycle(0, high, low, 0, HALF),
+        "RST_N": [(0, low), (RELEASE_NS, high)],
+        "PRE_B": [(0, low), (rising(0), high), (read_end + 0.3, low), (CALIBRATION_NS + 0.1, high)],
+        "SMP": [(0, high)] + every_cycle(0, low, high, 0, HALF),
+        "CAL": [(0, low), (CALIBRATION_NS + 0.1, high)] + every_cycle(1, low, high, 0, HALF),
+        "SAE": [(0, low)] + every_cycle(0, high, low, SAE_DELAY, HALF),
+        "RWL0": [(0, low), (rising(0) + 0.5, high), (read_end, low)],
+    }
+
+
+def kit_cells(library, names, netlist):
+    """The kit cells among names that the netlist does not define already."""
+    with open(netlist) as handle:
+        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
+    with open(library) as handle:
+        text = handle.read().splitlines()
+    blocks = []
+    for name in names:
+        if name.lower() in defined:
+            continue
+        starts = [i for i, line in enumerate(text)
+                  if line.lower().startswith(".subckt") and line.split()[1].lower() == name.lower()]
+        if not starts:
+            raise MeasurementError(f"the kit has no cell {name}")
+        end = next(i for i in range(starts[0], len(text)) if text[i].lower().startswith(".ends"))
+        blocks.extend(text[starts[0]:end + 1])
+    return "\n".join(blocks)
+
+
+def deck(header, netlist, cosim, cells):
+    lines = ["column_trim: start-up search of one column, then offset trials",
+             f".include {header}", f".include {netlist}", f".include {cosim}", cells, "",
+             "* Supplies and reference. The supply node is not named VDD, because ngspice",
+             "* replaces a node named as a parameter from the 100th node of a subcircuit call on.",
+             "VDD VDDA 0 {vdd}", "VSS VSS 0 0",
+             "VREF_SRC VREF_SRC 0 {vdd-vref_drop}", "RVREF VREF_SRC VREF 1k", "",
+             "* controls through kit buffers"]
+    for name, points in phases().items():
+        lines.append(f"V{name}_SRC {name}_SRC 0 {pwl(points)}")
+        lines.append(f"XB{name} {name} {name}_SRC VDDA VSS sg13g2_buf_1")
+    lines += ["XBSRCH SRCH CAL_EN VDDA VSS sg13g2_buf_1", "",
+              "* Trials take the code from the controller or from bench levels, as SELECT",
+              "* says. The search leaves SELECT at 1 and every level at 0.",
+              "VSELECT SELECT 0 dc 1"]
+    for name in TRIM_BITS:
+        lines.append(f"V{name}_LEVEL {name}_LEVEL 0 dc 0")
+        lines.append(f"B{name} {name}_SRC 0 V = V(SELECT) * V(CAL_{name}) + (1 - V(SELECT)) * V({name}_LEVEL)")
+        lines.append(f"XB{name} {name} {name}_SRC VDDA VSS sg13g2_buf_1")
+    lines += ["", "* start-up logic, column 0 only, the other decisions tied low"]
+    decisions = " ".join(["0"] * 15 + ["DEC"])
+    trims = " ".join([f"NC_TRIM{i}" for i in range(79, 4, -1)] + [f"CAL_{name}" for name in TRIM_BITS])
+    lines.append(f"XCAL VDDA VSS CLK RST_N {decisions} CAL_EN READY {trims} sram_calibration_cosim")
+    lines += ["", "* column, its REF load and 16 cells on RBL, rows 1 to 15 unselected",
+              "XS RBL REF VREF PRE_B SMP CAL SRCH SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC Q VDDA VSS sram_column_sense",
+              "XREF REF VDDA VSS sram_ref_load", "CRBL RBL 0 10f", "CQ Q 0 20f", "CDEC DEC 0 5f"]
+    for row in range(16):
+        word_line = "RWL0" if row == 0 else "0"
+        lines.append(f"XC{row} 0 {word_line} VDDA VDDA RBL VGND{row} VDDA VSS sram_bitcell")
+        lines.append(f"XFOOT{row} VGND{row} {word_line} 0 0 sg13_lv_nmos w=16u l=0.13u ng=8")
+        lines.append(f"CVGND{row} VGND{row} 0 40f")
+    step_shape = [(0, "0")] + every_cycle(0, "1", "0", STEP_DELAY, HALF)
+    lines += ["", "* Step into the floating RBL after SMP and CAL open, at the level of STEP_LEVEL,",
+              "* with a twin capacitor on REF so that both inputs carry the same load.",
+              f"VSTEP_SHAPE STEP_SHAPE 0 {pwl(step_shape)}", "VSTEP_LEVEL STEP_LEVEL 0 dc 0",
+              "BSTEP STEP 0 V = V(STEP_SHAPE) * V(STEP_LEVEL)",
+              "CSTEP STEP RBL 2f", "CSTEP_REF 0 REF 2f", ""]
+    lines.append("* every cell holds a 1, so row 0 discharges RBL and the others leak most")
+    lines.append(".ic " + " ".join(f"v(xc{row}.q)={{vdd}} v(xc{row}.qb)=0" for row in range(16)))
+    lines.append(".ic v(xs.dec_set)=0 v(xs.dec_reset)={vdd}")
+    lines += [".save v(rbl) v(ref) v(dec) v(q) v(cal_en) v(ready) "
+              + " ".join(f"v({name.lower()})" for name in TRIM_BITS), ".end", ""]
+    return "\n".join(lines)
+
+
+class Column:
+    """The column in one transient: the search first, then one trial a cycle.
+
+    We stop the transient in the low phase before each trial cycle, set the
+    code and the step there, and resume, so that every trial keeps the
+    controller, the mismatch and the cycle history of the search.
+    """
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.cycle = FIRST_TRIAL_CYCLE
+        self.trials = 0
+
+    def level(self, values, name):
+        if name.lower() not in values:
+            raise MeasurementError(f"ngspice printed no {name}")
+        return trim_search.logic_level(values[name.lower()], self.vdd, name)
+
+    def search(self):
+        """Controller's search from the state a read leaves, with its final code."""
+        stop = rising(self.cycle) - SETUP_NS
+        # XSPICE devices drop trtol to 1 for the whole circuit. We keep ngspice's
+        # default of 7, as the plain analog benches have it.
+        commands = ["set xtrtol=7", f"stop when time > {stop:.3f}n", f"tran {MAX_STEP_NS}n {END_NS:.3f}n 0 {MAX_STEP_NS}n"]
+        done = stop - 0.1
+        for bit, time in enumerate(DECISIONS):
+            commands.append(f"meas tran decision{bit} find v(dec) at={time - 0.2:.3f}n")
+        for name in TRIM_BITS:
+            commands.append(f"meas tran final_{name} find v({name}) at={done:.3f}n")
+        commands += [f"meas tran ready_after find v(ready) at={done:.3f}n",
+                     f"meas tran cal_en_after find v(cal_en) at={done:.3f}n",
+                     f"meas tran cal_en_before find v(cal_en) at={DECISIONS[0] - 1:.3f}n",
+                     f"meas tran ready_before find v(ready) at={DECISIONS[-1] - 1:.3f}n"]
+        values = trim_search.measures(self.session.run(commands))
+
+        if not self.level(values, "cal_en_before") or self.level(values, "ready_before"):
+            raise MeasurementError("the controller was not searching after the release")
+        if self.level(values, "cal_en_after") or not self.level(values, "ready_after"):
+            raise MeasurementError("the controller did not finish its search")
+        decisions = [self.level(values, f"decision{bit}") for bit in range(5)]
+        code = trim_search.code_from_bits([self.level(values, f"final_{name}") for name in TRIM_BITS])
+        if code != trim_search.code_from_bits(decisions):
+            raise MeasurementError(f"final code {code} does not follow the decisions {decisions}")
+        return code
+
+    def set_code(self, code):
+        """Bench code from now on, or the controller's with None."""
+        commands = [f"alter vselect dc={1 if code is None else 0}"]
+        for bit, name in enumerate(TRIM_BITS):
+            value = 0 if code is None else (code >> (4 - bit) & 1) * self.vdd
+            commands.append(f"alter v{name.lower()}_level dc={value}")
+        self.session.run(commands)
+
+    def trial(self, level):
+        """One cycle: the input just before SAE and the decision it gave."""
+        if self.trials == TRIALS:
+            raise MeasurementError(f"more than {TRIALS} trials")
+        edge = rising(self.cycle)
+        self.trials += 1
+        self.cycle += 1
+        lines = self.session.run([
+            f"alter vstep_level dc={level:.6f}", "delete all",
+            f"stop when time > {rising(self.cycle) - SETUP_NS:.3f}n", "resume",
+            "let vin = v(rbl) - v(ref)",
+            f"meas tran vin_sense find vin at={edge + SAE_DELAY:.3f}n",
+            f"meas tran dec_after find v(dec) at={edge + HALF - 0.2:.3f}n",
+            f"meas tran q_after find v(q) at={edge + HALF - 0.2:.3f}n"])
+        vin = trim_search.measure(lines, "vin_sense")
+        decision = trim_search.logic_level(trim_search.measure(lines, "dec_after"), self.vdd, "DEC")
+        complement = trim_search.logic_level(trim_search.measure(lines, "q_after"), self.vdd, "Q")
+        if decision == complement:
+            raise MeasurementError("DEC and Q agree after SAE")
+        return decision, vin
+
+    def threshold(self, low, high, steps):
+        """Trip point at the present code, and the step level there."""
+        return trim_search.bisect(self.trial, low, high, steps)
+
+
+def fail(message):
+    print(f"column_trim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        pdk = os.environ["PDK_ROOT"]
+    except (KeyError, ValueError) as error:
+        fail(f"environment incomplete: {error}")
+    root = os.getcwd()
+    library = os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    vvp = os.path.join(root, VVP)
+    if not os.path.isfile(vvp):
+        fail(f"{VVP} is missing, run make rtl")
+
+    session = None
+    try:
+        # The controller's model line names $ROOT, as in signoff decks, and we
+        # link the compiled logic into the run folder the same way.
+        with open(os.path.join(root, COSIM)) as handle:
+            cosim = handle.read()
+        if f"$ROOT/{VVP}" not in cosim:
+            raise MeasurementError(f"{COSIM} does not load $ROOT/{VVP}")
+        link = os.path.join(folder, os.path.basename(VVP))
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(vvp, link)
+        with open(os.path.join(folder, "sram_calibration_cosim.spice"), "w") as handle:
+            handle.write(cosim.replace(f"$ROOT/{VVP}", os.path.basename(VVP)))
+        with open(os.path.join(folder, "column_trim.sp"), "w") as handle:
+            handle.write(deck(header, netlist, "sram_calibration_cosim.spice",
+                              kit_cells(library, KIT_CELLS, netlist)))
+
+        session = trim_search.Session("column_trim.sp", folder, os.path.join(folder, "column_trim.log"))
+        column = Column(session, vdd)
+        final = column.search()
+        level, steps = FINAL_BRACKET
+        trips = {final: column.threshold(-level, level, steps)}
+        if 16 not in trips:
+            level, steps = MIDDLE_BRACKET
+            column.set_code(16)
+            trips[16] = column.threshold(-level, level, steps)
+        middle = trips[16][1]
+        for code, low, high in ((31, middle, FULL_SCALE), (0, -FULL_SCALE, middle)):
+            if code not in trips:
+                column.set_code(code)
+                trips[code] = column.threshold(low, high, END_STEPS)
+        thresholds = {code: vin for code, (vin, _) in trips.items()}
+        figures = trim_search.trim_figures(thresholds, final)
+    except (OSError, MeasurementError) as error:
+        fail(str(error))
+    finally:
+        if session is not None:
+            session.close()
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "final_code" else f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()

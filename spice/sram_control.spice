@@ -1,0 +1,65 @@
+* sram_control: input flops, self-timed phases and calibration mode
+.subckt sram_control CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CAL_EN READY AR3 AR2 AR1 AR0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WPH RPH PRE_B SMP CAL SRCH SAE VDD VSS
+* clock tree, 22 flops
+XCK CK CLK VDD VSS sg13g2_buf_8
+
+* access flops; CE is taken only once READY is high
+XCEG CEG CE READY VDD VSS sg13g2_and2_1
+XFCE CEQ CEQ_N CK CEG VDD VDD VSS sg13g2_dfrbp_1
+XFWE WEQ WEQ_N CK WE VDD VDD VSS sg13g2_dfrbp_1
+XFA3 AR3 AR3_N CK A3 VDD VDD VSS sg13g2_dfrbp_1
+XFA2 AR2 AR2_N CK A2 VDD VDD VSS sg13g2_dfrbp_1
+XFA1 AR1 AR1_N CK A1 VDD VDD VSS sg13g2_dfrbp_1
+XFA0 AR0 AR0_N CK A0 VDD VDD VSS sg13g2_dfrbp_1
+XFD15 DR15 DR15_N CK D15 VDD VDD VSS sg13g2_dfrbp_1
+XFD14 DR14 DR14_N CK D14 VDD VDD VSS sg13g2_dfrbp_1
+XFD13 DR13 DR13_N CK D13 VDD VDD VSS sg13g2_dfrbp_1
+XFD12 DR12 DR12_N CK D12 VDD VDD VSS sg13g2_dfrbp_1
+XFD11 DR11 DR11_N CK D11 VDD VDD VSS sg13g2_dfrbp_1
+XFD10 DR10 DR10_N CK D10 VDD VDD VSS sg13g2_dfrbp_1
+XFD9 DR9 DR9_N CK D9 VDD VDD VSS sg13g2_dfrbp_1
+XFD8 DR8 DR8_N CK D8 VDD VDD VSS sg13g2_dfrbp_1
+XFD7 DR7 DR7_N CK D7 VDD VDD VSS sg13g2_dfrbp_1
+XFD6 DR6 DR6_N CK D6 VDD VDD VSS sg13g2_dfrbp_1
+XFD5 DR5 DR5_N CK D5 VDD VDD VSS sg13g2_dfrbp_1
+XFD4 DR4 DR4_N CK D4 VDD VDD VSS sg13g2_dfrbp_1
+XFD3 DR3 DR3_N CK D3 VDD VDD VSS sg13g2_dfrbp_1
+XFD2 DR2 DR2_N CK D2 VDD VDD VSS sg13g2_dfrbp_1
+XFD1 DR1 DR1_N CK D1 VDD VDD VSS sg13g2_dfrbp_1
+XFD0 DR0 DR0_N CK D0 VDD VDD VSS sg13g2_dfrbp_1
+
+* cycle kind
+XREAD READ CEQ WEQ_N VDD VSS sg13g2_and2_1
+XWRITE WRITE CEQ WEQ VDD VSS sg13g2_and2_1
+XCALB CALB CAL_EN VDD VSS sg13g2_buf_2
+XCALN CALN CALB VDD VSS sg13g2_inv_1
+XMODE MODE READ CALB VDD VSS sg13g2_or2_1
+
+* Word-line phases start two delay cells after the edge, so that the flops and the
+* decoder have settled and no row sees a glitch from the previous cycle.
+XDW1 CKW1 CK VDD VSS sg13g2_dlygate4sd3_1
+XDW2 CKW CKW1 VDD VSS sg13g2_dlygate4sd3_1
+XRPH RPH_I CKW READ VDD VSS sg13g2_and2_1
+XRPHB RPH RPH_I VDD VSS sg13g2_buf_4
+XWPH WPH_I CKW WRITE VDD VSS sg13g2_and2_1
+XWPHB WPH WPH_I VDD VSS sg13g2_buf_8
+
+* SAE delay chain, RBL swing and margin after RWL
+XDS1 CKS1 CKW VDD VSS sg13g2_dlygate4sd3_1
+XDS2 CKS2 CKS1 VDD VSS sg13g2_dlygate4sd3_1
+XDS3 CKS CKS2 VDD VSS sg13g2_dlygate4sd3_1
+XSAE SAE_I CK CKS MODE VDD VSS sg13g2_and3_1
+XSAEB SAE SAE_I VDD VSS sg13g2_buf_8
+
+* precharge off from the edge until RWL has fallen, and all through calibration
+XPA PA CK READ VDD VSS sg13g2_and2_1
+XPRE PRE_I PA RPH_I CALB VDD VSS sg13g2_or3_1
+XPREB PRE_B PRE_I VDD VSS sg13g2_buf_8
+
+* sample and calibration switches, closed in the low phase
+XSMP SMP_I CK MODE VDD VSS sg13g2_nand2_1
+XSMPB SMP SMP_I VDD VSS sg13g2_buf_4
+XCAL CAL_I CK CALN VDD VSS sg13g2_nor2_1
+XCALBF CAL CAL_I VDD VSS sg13g2_buf_4
+XSRCH SRCH CALB VDD VSS sg13g2_buf_2
+.ends sram_control
