@@ -111,6 +111,9 @@ def kit_cells(library, names, netlist):
 def deck(header, netlist, cosim, cells):
     lines = ["column_trim: start-up search of one column, then offset trials",
              f".include {header}", f".include {netlist}", f".include {cosim}", cells, "",
+             "* Straight to gmin stepping for the operating point. The direct attempt can meet a",
+             "* singular matrix on the floating MID node of an idle cell, which fails the run.",
+             ".option noopiter", "",
              "* Supplies and reference. The supply node is not named VDD, because ngspice",
              "* replaces a node named as a parameter from the 100th node of a subcircuit call on.",
              "VDD VDDA 0 {vdd}", "VSS VSS 0 0",

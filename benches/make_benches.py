@@ -191,6 +191,14 @@ def low_supply():
     return "\n".join(lines) + "\n"
 
 
+def access_measures(fall_edge, rise_edge):
+    """Clock to Q15 for a falling and a rising read, and the slower of the two as access_ns."""
+    return ["let half = v(VDD)[length(v(VDD)) - 1] / 2",
+            f"meas tran access_fall trig v(CLK) val=$&half td={ns(fall_edge - 1e-9)} rise=1 targ v(Q15) val=$&half td={ns(fall_edge)} fall=1",
+            f"meas tran access_rise trig v(CLK) val=$&half td={ns(rise_edge - 1e-9)} rise=1 targ v(Q15) val=$&half td={ns(rise_edge)} rise=1",
+            "let access_ns = access_fall * 1e9", "if access_rise > access_fall", "let access_ns = access_rise * 1e9", "end"]
+
+
 def critical_read():
     """Row 15 holds all ones, so all 16 cells discharge through its foot; row 14 holds zeros and every other row ones."""
     trim = " ".join("TRIMHI" if bit % 5 == 4 else "TRIMLO" for bit in range(5 * BITS - 1, -1, -1))
@@ -217,10 +225,7 @@ def critical_read():
     lines += ["* In batch mode ngspice runs the control section first and the netlist's analyses after it,",
               "* so the transient is started here and the netlist holds none. The kick windows hang on",
               "* the measured SAE edge, which only the control language can take.",
-              ".control", "tran 50p 42n", "let half = v(VDD)[length(v(VDD)) - 1] / 2",
-              "meas tran access_fall trig v(CLK) val=$&half td=19n rise=1 targ v(Q15) val=$&half td=20n fall=1",
-              "meas tran access_rise trig v(CLK) val=$&half td=29n rise=1 targ v(Q15) val=$&half td=30n rise=1",
-              "let access_ns = access_fall * 1e9", "if access_rise > access_fall", "let access_ns = access_rise * 1e9", "end",
+              ".control", "tran 50p 42n", *access_measures(20e-9, 30e-9),
               "meas tran t_sae when v(xdut.sae)=$&half td=20n rise=1",
               "let before = t_sae - 100p", "let after = t_sae + 300p",
               "meas tran rbl_before find v(xdut.rbl15) at=$&before", "meas tran rbl_after min v(xdut.rbl15) from=$&t_sae to=$&after",

@@ -62,3 +62,23 @@ Two transients in one deck
 --------------------------
 
 In batch mode ngspice runs the control section before the netlist's analyses. A control section that starts its own run therefore ran the whole transient twice, and the measures of the second pass failed. The critical_read deck now starts its transient in the control section and holds no .tran line.
+
+Wide ports in the Icarus bridge
+-------------------------------
+
+The start-up logic first had an 80-bit trim output. Through d_cosim and ivlng an 80-bit port hung the simulation, and a 96-bit port returned wrong bits. A wrapper module for the bridge now splits the codes into ports of 16, 32 and 32 bits, most significant first, and the controller itself keeps its 80-bit vector.
+
+Bridge delays and restarts
+--------------------------
+
+d_cosim delays its outputs by 1 ns unless told otherwise, which moved every trim code late into the next cycle. The wrapper sets 100 ps. d_cosim also does not restart on a second transient or after a reset, so the column_trim bench first re-parsed the deck for each trial and took about 10 minutes a run. It now runs one transient and stops and resumes it in each low phase, which takes about 2 minutes and keeps the sample's mismatch without any reset.
+
+Slow transients with XSPICE devices
+-----------------------------------
+
+Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which doubled the run time of the macro and column_trim benches. Both now set xtrtol to 7, the value that the plain analog benches run with.
+
+Singular first attempt at the operating point
+---------------------------------------------
+
+One column_trim seed at fast_hot stopped on "singular matrix" at the floating MID node of an idle cell, whose RA and RD devices are both off. ngspice then found the operating point by gmin stepping, but the bench treats any such line as a failed run. The bench now goes straight to gmin stepping, and all 12 seeds at fast_hot run.

@@ -29,9 +29,30 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), run by `signoff sim signoff/sram16x16.toml BENCH --corner CORNER --samples 0 -j 1` unless the row says otherwise. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml.
+Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. Unless a row says otherwise, it was made by the whole run `signoff run signoff/sram16x16.toml` of this revision, which CI repeats. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| function_typical | 512 bits | 512 | typical |
+| function_corners | 512 bits | 512 at each corner | typical, slow_cold, fast_hot |
+| calibration_cycles | at most 40 | 7 at each corner | typical, slow_cold, fast_hot |
+| supply_power | at most 1.0 mW | 0.365 mW | typical (0.281 at slow_cold, 0.490 at fast_hot) |
+| read_access | at most 4.0 ns | 3.40 ns | slow_cold (2.52 ns at typical, from `signoff sim signoff/sram16x16.toml critical_read --corner typical --samples 0`) |
+| offset_after_trim | within 6 mV | worst -4.79 mV | fast_hot, seed 6 |
+| offset_untrimmed (reported) | none | mean 2.4 mV, sigma 6.5 mV | typical |
+| trim_span | at least 40 mV | least 42.2 mV | slow_cold, seed 4 |
+| trim step (budget 2.9 to 8 mV) | none | 2.91 to 8.17 mV | slow_cold to fast_hot |
+| input_noise (reported, an estimate from .noise) | none | 357 uV rms | typical |
+| hold_margin | at least 120 mV | worst 376 mV | fast_hot at 1.08 V |
+| read_margin | at least 120 mV | worst 376 mV | fast_hot at 1.08 V |
+| read_equals_hold | within 2 mV | 0.0 mV | every corner |
+| read_leakage_ratio | at least 20 | 4271 | fast_hot |
+| write_margin (own) | at least 100 mV | worst 186 mV | sf_cold at 1.08 V |
+| write_time (own) | at most 1.0 ns | worst 0.40 ns | slow_cold at 1.08 V |
+| kick_mismatch_64 (own) | at most 3 mV | worst 0.39 mV | fast_hot |
+LOW_SUPPLY_ROWS
+
+The trim step reaches 8.17 mV at fast_hot, just over its 8 mV budget, and 2.91 mV at slow_cold, just inside it. Both ends follow the DAC units, whose capacitance falls as the integrating nodes drop at low supply and cold.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list.
 
