@@ -50,9 +50,10 @@ Every figure below comes from the schematic with estimated wire loads, since no 
 | write_margin (own) | at least 100 mV | worst 186 mV | sf_cold at 1.08 V |
 | write_time (own) | at most 1.0 ns | worst 0.40 ns | slow_cold at 1.08 V |
 | kick_mismatch_64 (own) | at most 3 mV | worst 0.39 mV | fast_hot |
-LOW_SUPPLY_ROWS
+| hold_at_0v8 (stretch) | 256 bits | 256 | typical, held at 0.8 V |
+| read_at_0v95 (stretch) | 256 bits | 256 | typical, calibrated, written and read at 0.95 V |
 
-The trim step reaches 8.17 mV at fast_hot, just over its 8 mV budget, and 2.91 mV at slow_cold, just inside it. Both ends follow the DAC units, whose capacitance falls as the integrating nodes drop at low supply and cold.
+The trim step spreads from 2.91 mV at slow_cold to 8.17 mV at fast_hot, so it ends just over its 8 mV budget at fast_hot and just inside its 2.9 mV floor at slow_cold. No locked row bounds the step, but trim_span at slow_cold (42.2 mV against 40) follows it. At slow_cold the DAC units lose part of their inversion charge as the integrating nodes fall, which shrinks the step. A DAC whose capacitance does not depend on the node voltage would narrow the spread.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list.
 
@@ -63,9 +64,24 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 | `make` | Builds the netlists, benches and logic, then runs the macro bench at typical and prints its figures |
 | `make test` | CI: builds everything from source, runs our own tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI_TIME_LINE
+`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole signoff run of this revision took 71 minutes on 8 cores, with low_supply started last. It now starts first, so the macro and low_supply benches overlap.
 
 Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, GNU make and Python 3 with NumPy and pytest. The kit is found through PDK_ROOT.
+
+## Run times
+
+Each ngspice run takes one thread. The figures below are the analysis times that ngspice reported in the whole run of this revision.
+
+| Bench | CPU time a run | Runs in CI |
+|---|---|---|
+| macro | 33 to 36 minutes | 3 |
+| low_supply | 44 minutes | 1 |
+| critical_read | 6.5 minutes | 1 |
+| column_trim | about 2 minutes | 60 |
+| cell_margin | about 10 seconds | 120 |
+| bitline_leakage, sense_noise, column_64 | under 1 minute | 5 |
+
+The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check, and it still misses the aim of 30 CPU minutes a corner by up to 6 minutes. The whole-array decks use the KLU solver, which took a 42 ns critical_read transient from more than 30 CPU minutes (it timed out) to under 5. The macro and low_supply decks also use a reltol of 1e-3, which halved that transient again with access times within 2%, and an xtrtol of 7, since ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present.
 
 ## Layout of the repository
 
