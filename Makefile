@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists benches test unit signoff pending clean
+.PHONY: all build netlists benches test unit signoff pending plots clean
 
 all: build
 	$(SIGNOFF) sim signoff/sram16x16.toml macro --corner typical --samples 0
@@ -24,6 +24,10 @@ unit: build
 
 signoff: build
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+# Needs matplotlib and a finished signoff run in build/signoff/sram16x16
+plots:
+	$(PYTHON) doc/make_plots.py
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design.
+Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, on the schematic, at the time of the fix.
 
 Read stack too strong
 ---------------------
@@ -71,7 +71,7 @@ The start-up logic first had an 80-bit trim output. Through d_cosim and ivlng an
 Bridge delays and restarts
 --------------------------
 
-d_cosim delays its outputs by 1 ns unless told otherwise, which moved every trim code late into the next cycle. The wrapper sets 100 ps. d_cosim also does not restart on a second transient or after a reset, so the column_trim bench first re-parsed the deck for each trial and took about 10 minutes a run. It now runs one transient and stops and resumes it in each low phase, which takes about 2 minutes and keeps the sample's mismatch without any reset.
+d_cosim delays its outputs by 1 ns unless told otherwise, a large share of the low phase in which the codes must settle. The wrapper sets 100 ps. d_cosim also does not restart on a second transient or after a reset, so the column_trim bench first re-parsed the deck for each trial and took about 10 minutes a run. It now runs one transient and stops and resumes it in each low phase, which takes about 2 minutes and keeps the sample's mismatch without any reset.
 
 Slow transients with XSPICE devices
 -----------------------------------

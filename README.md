@@ -29,7 +29,7 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. Unless a row says otherwise, it was made by the whole run `signoff run signoff/sram16x16.toml` of this revision, which CI repeats. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's.
+Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. Unless a row says otherwise, it was made by `signoff run signoff/sram16x16.toml` in the CI run of this revision on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -55,6 +55,10 @@ Every figure below comes from the schematic with estimated wire loads, since no 
 
 The trim step spreads from 2.91 mV at slow_cold to 8.17 mV at fast_hot, so it ends just over its 8 mV budget at fast_hot and just inside its 2.9 mV floor at slow_cold. No locked row bounds the step, but trim_span at slow_cold (42.2 mV against 40) follows it. At slow_cold the DAC units lose part of their inversion charge as the integrating nodes fall, which shrinks the step. A DAC whose capacitance does not depend on the node voltage would narrow the spread.
 
+![Hold butterflies](doc/hold_butterfly.png) ![Offsets before and after trim](doc/trim_offsets.png)
+
+The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at code 16 and after the start-up search, at every corner. `make plots` draws both with doc/make_plots.py from the folder of a whole signoff run, here the CI run of this revision.
+
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list.
 
 ## Commands
@@ -64,24 +68,24 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 | `make` | Builds the netlists, benches and logic, then runs the macro bench at typical and prints its figures |
 | `make test` | CI: builds everything from source, runs our own tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole signoff run of this revision took 71 minutes on 8 cores, with low_supply started last. It now starts first, so the macro and low_supply benches overlap.
+`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone .ci/run took 68 minutes on 8 cores, about 4.5 CPU hours, with low_supply as the longest pole since signoff starts it last.
 
 Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, GNU make and Python 3 with NumPy and pytest. The kit is found through PDK_ROOT.
 
 ## Run times
 
-Each ngspice run takes one thread. The figures below are the analysis times that ngspice reported in the whole run of this revision.
+Each ngspice run takes one thread. The figures below are the analysis times that ngspice reported in the CI run of this revision.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| macro | 33 to 36 minutes | 3 |
-| low_supply | 44 minutes | 1 |
+| macro | 30 to 33 minutes | 3 |
+| low_supply | 41 minutes | 1 |
 | critical_read | 6.5 minutes | 1 |
 | column_trim | about 2 minutes | 60 |
 | cell_margin | about 10 seconds | 120 |
 | bitline_leakage, sense_noise, column_64 | under 1 minute | 5 |
 
-The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check, and it still misses the aim of 30 CPU minutes a corner by up to 6 minutes. The whole-array decks use the KLU solver, which took a 42 ns critical_read transient from more than 30 CPU minutes (it timed out) to under 5. The macro and low_supply decks also use a reltol of 1e-3, which halved that transient again with access times within 2%, and an xtrtol of 7, since ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present.
+The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check, and it still misses the aim of 30 CPU minutes a corner by up to 3 minutes at typical and fast_hot. The whole-array decks use the KLU solver, which took a 42 ns critical_read transient from more than 30 CPU minutes (it timed out) to under 5. The macro and low_supply decks also use a reltol of 1e-3, which halved that transient again with access times within 2%, and an xtrtol of 7, since ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present.
 
 ## Layout of the repository
 
