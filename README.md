@@ -85,7 +85,7 @@ Each ngspice run takes one thread. The figures below are the analysis times that
 | cell_margin | about 10 seconds | 120 |
 | bitline_leakage, sense_noise, column_64 | under 1 minute | 5 |
 
-The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check, and it still misses the aim of 30 CPU minutes a corner by up to 3 minutes at typical and fast_hot. The whole-array decks use the KLU solver, which took a 42 ns critical_read transient from more than 30 CPU minutes (it timed out) to under 5. The macro and low_supply decks also use a reltol of 1e-3, which halved that transient again with access times within 2%, and an xtrtol of 7, since ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present.
+The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check, and it still misses the aim of 30 CPU minutes a corner by up to 3 minutes at typical and fast_hot. The whole-array decks use the KLU solver. The 42 ns critical_read transient timed out after 30 CPU minutes under `signoff sim` with the default solver, and it took under 5 minutes with KLU when we ran the deck of that run directly in ngspice. The macro and low_supply decks also use a reltol of 1e-3, which halved that transient again in the same direct runs with access times within 2%, and an xtrtol of 7, since ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present.
 
 ## Layout of the repository
 
