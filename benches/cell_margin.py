@@ -6,6 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import butterfly  # noqa: E402
+from kit_cells import KitCellError, kit_cells  # noqa: E402
 import numpy as np  # noqa: E402
 
 DECK = """cell_margin: butterflies and write trip of one sram_bitcell
@@ -124,27 +125,6 @@ def write_loads():
     return "\n".join(lines) + "\n"
 
 
-def kit_cells(library, names, netlist):
-    """The kit cells among names that the netlist does not define already."""
-    with open(netlist) as handle:
-        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
-    with open(library) as handle:
-        text = handle.read().splitlines()
-
-    blocks = []
-    for name in names:
-        if name.lower() in defined:
-            continue
-        try:
-            first = next(i for i, line in enumerate(text)
-                         if line.lower().startswith(".subckt") and line.split()[1].lower() == name.lower())
-        except StopIteration:
-            raise butterfly.MeasurementError(f"the kit has no cell {name}") from None
-        last = next(i for i in range(first, len(text)) if text[i].lower().startswith(".ends"))
-        blocks.extend(text[first:last + 1])
-    return "\n".join(blocks) + "\n"
-
-
 def fail(message):
     print(f"cell_margin: {message}", file=sys.stderr)
     sys.exit(1)
@@ -260,7 +240,7 @@ def main():
             header=header, netlist=netlist, kit_cells=buffers, loads=write_loads()))
         figures = measure(folder, vdd)
         figures["write_time_ns"] = 1e9 * write_time(folder, vdd)
-    except (OSError, butterfly.MeasurementError) as error:
+    except (OSError, butterfly.MeasurementError, KitCellError) as error:
         fail(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")

@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trim_search  # noqa: E402
+from kit_cells import KitCellError, kit_cells  # noqa: E402
 from trim_search import MeasurementError  # noqa: E402
 
 PERIOD = 10.0
@@ -87,25 +88,6 @@ def phases():
         "SAE": [(0, low)] + every_cycle(0, high, low, SAE_DELAY, HALF),
         "RWL0": [(0, low), (rising(0) + 0.5, high), (read_end, low)],
     }
-
-
-def kit_cells(library, names, netlist):
-    """The kit cells among names that the netlist does not define already."""
-    with open(netlist) as handle:
-        defined = {line.split()[1].lower() for line in handle if line.lower().startswith(".subckt")}
-    with open(library) as handle:
-        text = handle.read().splitlines()
-    blocks = []
-    for name in names:
-        if name.lower() in defined:
-            continue
-        starts = [i for i, line in enumerate(text)
-                  if line.lower().startswith(".subckt") and line.split()[1].lower() == name.lower()]
-        if not starts:
-            raise MeasurementError(f"the kit has no cell {name}")
-        end = next(i for i in range(starts[0], len(text)) if text[i].lower().startswith(".ends"))
-        blocks.extend(text[starts[0]:end + 1])
-    return "\n".join(blocks)
 
 
 def deck(header, netlist, cosim, cells):
@@ -290,7 +272,7 @@ def main():
                 trips[code] = column.threshold(low, high, END_STEPS)
         thresholds = {code: vin for code, (vin, _) in trips.items()}
         figures = trim_search.trim_figures(thresholds, final)
-    except (OSError, MeasurementError) as error:
+    except (OSError, MeasurementError, KitCellError) as error:
         fail(str(error))
     finally:
         if session is not None:

@@ -10,6 +10,7 @@ sys.path.insert(0, BENCHES)
 sys.path.insert(0, os.path.join(HERE, "cases"))
 import butterfly  # noqa: E402
 import cell_margin  # noqa: E402
+import kit_cells  # noqa: E402
 import make_cell_margin_cases  # noqa: E402
 
 
@@ -117,10 +118,10 @@ def test_kit_cells_takes_only_missing_cells(tmp_path):
                        ".subckt sg13g2_inv_1 Y A VDD VSS\nM2 Y A VSS VSS n\n.ends\n")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n.ends\n")
-    text = cell_margin.kit_cells(str(library), ["sg13g2_buf_1", "sg13g2_inv_1"], str(netlist))
+    text = kit_cells.kit_cells(str(library), ["sg13g2_buf_1", "sg13g2_inv_1"], str(netlist))
     assert text.splitlines() == [".subckt sg13g2_buf_1 X A VDD VSS", "M1 X A VSS VSS n", ".ends"]
-    with pytest.raises(butterfly.MeasurementError, match="no cell sg13g2_nand2_1"):
-        cell_margin.kit_cells(str(library), ["sg13g2_nand2_1"], str(netlist))
+    with pytest.raises(kit_cells.KitCellError, match="no cell sg13g2_nand2_1"):
+        kit_cells.kit_cells(str(library), ["sg13g2_nand2_1"], str(netlist))
 
 
 def test_bench_without_environment_fails():
