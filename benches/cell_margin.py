@@ -21,9 +21,11 @@ XBWWL wwl wwl_in vdd 0 sg13g2_buf_1
 VRWLIN rwl_in 0 dc 0 pwl(0 0 1n 0)
 XBRWL rwl rwl_in vdd 0 sg13g2_buf_1
 
-* BL and BLB are the swept quantities of the write trip, so they come straight from sources
-VBL bl 0 dc {{vdd}} pwl(0 {{vdd}} 5n {{vdd}} 105n 0 110n 0 110.1n {{vdd}})
-VBLB blb 0 dc {{vdd}} pwl(0 {{vdd}} 115n {{vdd}} 215n 0 220n 0 220.1n {{vdd}})
+* BL and BLB are the swept quantities of the write trip, so they come straight from sources.
+* Each ramp takes its top half in 5 ns and its bottom half at a slope of VDD in 100 ns. The
+* cell flips only in the bottom half, and a flip in the top half fails the run.
+VBL bl 0 dc {{vdd}} pwl({bl_ramp})
+VBLB blb 0 dc {{vdd}} pwl({blb_ramp})
 
 * precharged read bitline, row foot on
 VRBL rbl 0 {{vdd}}
@@ -49,26 +51,26 @@ set supply = $&supply
 echo supply $supply
 
 alter rq = 1e-3
-dc vq 0 $supply 1m
+dc vq 0 $supply 5m
 wrdata hold_q.txt v(xcell.q) v(xcell.qb)
 alter rq = 1e15
 alter rqb = 1e-3
-dc vqb 0 $supply 1m
+dc vqb 0 $supply 5m
 wrdata hold_qb.txt v(xcell.qb) v(xcell.q)
 
 alter vrwlin dc = $supply
 alter rqb = 1e15
 alter rq = 1e-3
-dc vq 0 $supply 1m
+dc vq 0 $supply 5m
 wrdata read_q.txt v(xcell.q) v(xcell.qb) v(rwl)
 alter rq = 1e15
 alter rqb = 1e-3
-dc vqb 0 $supply 1m
+dc vqb 0 $supply 5m
 wrdata read_qb.txt v(xcell.qb) v(xcell.q) v(rwl)
 
 alter vrwlin dc = 0
 alter rqb = 1e15
-tran 20p 230n
+tran 20p {ramp_stop}n 0 50p
 wrdata write.txt v(bl) v(blb) v(wwl) v(xcell.q) v(xcell.qb)
 quit
 .endc
@@ -82,11 +84,11 @@ WRITE_DECK = """cell_margin: a write through sram_write_driver into a loaded col
 VDD vdd 0 {{vdd}}
 
 * data, select and write phase through kit buffers, a 0 then a 1 in 3 ns WPH pulses
-VDIN d_in 0 pwl(0 0 9n 0 9.1n {{vdd}})
+VDIN d_in 0 pwl(0 0 5.5n 0 5.6n {{vdd}})
 XBD d d_in vdd 0 sg13g2_buf_1
 VSELIN sel_in 0 pwl(0 {{vdd}})
 XBSEL sel sel_in vdd 0 sg13g2_buf_1
-VWPHIN wph_in 0 pwl(0 0 2n 0 2.1n {{vdd}} 5n {{vdd}} 5.1n 0 12n 0 12.1n {{vdd}} 15n {{vdd}} 15.1n 0)
+VWPHIN wph_in 0 pwl(0 0 2n 0 2.1n {{vdd}} 5n {{vdd}} 5.1n 0 7n 0 7.1n {{vdd}} 10n {{vdd}} 10.1n 0)
 XBWPH wph wph_in vdd 0 sg13g2_buf_1
 
 XROW sel wph 0 wwl rwl vgnd vdd 0 sram_row_driver
@@ -105,12 +107,28 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(wph) v(wwl) v(bl) v(xcell.q) v(xcell.qb)
-tran 10p 20n
+tran 10p 11.5n
 wrdata write_driver.txt v(wph) v(wwl) v(bl) v(xcell.q) v(xcell.qb)
 quit
 .endc
 .end
 """
+
+
+# Write ramps in ns: start, half the supply, zero, release, back high
+BL_RAMP = (5, 10, 60, 65, 65.1)
+BLB_RAMP = (70, 75, 125, 130, 130.1)
+RAMP_STOP = 135
+
+
+def ramp_source(times):
+    start, half, zero, release, back = times
+    return f"0 {{vdd}} {start}n {{vdd}} {half}n {{vdd/2}} {zero}n 0 {release}n 0 {back}n {{vdd}}"
+
+
+def ramp_values():
+    """The write ramps' fields of DECK."""
+    return {"bl_ramp": ramp_source(BL_RAMP), "blb_ramp": ramp_source(BLB_RAMP), "ramp_stop": RAMP_STOP}
 
 
 def write_loads():
@@ -160,9 +178,14 @@ def write_margin(folder, vdd):
     if not q[0] > 0.9 * vdd:
         raise butterfly.MeasurementError("the cell did not start with Q high")
 
-    write_zero = butterfly.write_trip(time, butterfly.column(table, "v(bl)"), q, qb, 5e-9, falling=True)
-    write_one = butterfly.write_trip(time, butterfly.column(table, "v(blb)"), q, qb, 115e-9, falling=False)
-    return min(write_zero, write_one)
+    trips = []
+    for drive, times, falling in (("v(bl)", BL_RAMP, True), ("v(blb)", BLB_RAMP, False)):
+        trip = butterfly.write_trip(time, butterfly.column(table, drive), q, qb, times[0] * 1e-9, falling)
+        # A flip above half the supply came on the fast top half, where the ramp outruns the cell
+        if trip > 0.5 * vdd:
+            raise butterfly.MeasurementError(f"the cell flipped on the fast top half of the {drive} ramp")
+        trips.append(trip)
+    return min(trips)
 
 
 def write_time(folder, vdd):
@@ -175,7 +198,7 @@ def write_time(folder, vdd):
         raise butterfly.MeasurementError("the written cell did not start with Q high")
 
     times = []
-    for start, end, falling in ((1.5e-9, 8e-9, True), (11.5e-9, 18e-9, False)):
+    for start, end, falling in ((1.5e-9, 6.5e-9, True), (6.5e-9, 11.5e-9, False)):
         edge = butterfly.crossing_time(time, wph, 0.5 * vdd, start, rising=True)
         flip = butterfly.write_trip(time, time, q, qb, edge, falling)
         if flip > end:
@@ -235,7 +258,7 @@ def main():
 
     try:
         buffers = kit_cells(library, ["sg13g2_buf_1"], netlist)
-        simulate(folder, "cell_margin", DECK.format(header=header, netlist=netlist, kit_cells=buffers))
+        simulate(folder, "cell_margin", DECK.format(header=header, netlist=netlist, kit_cells=buffers, **ramp_values()))
         simulate(folder, "cell_margin_write", WRITE_DECK.format(
             header=header, netlist=netlist, kit_cells=buffers, loads=write_loads()))
         figures = measure(folder, vdd)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Start-up search of one column through the controller, then its offset by bisection."""
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -19,19 +20,29 @@ RELEASE_NS = 12.5
 # Codes and steps change in the low phase, this long before the next rising edge.
 SETUP_NS = 2.5
 MAX_STEP_NS = 1.0
-# Bench step levels in volts, about 77 mV of input a volt, and the steps of each
-# bisection, all of which resolve about 0.45 mV. The brackets of codes 0 and 31
-# reach from the trip level of code 16 to the full scale of the step.
-FINAL_BRACKET = (0.75, 8)
-MIDDLE_BRACKET = (1.5, 9)
-FULL_SCALE = 3.0
-END_STEPS = 9
+# Bench step levels in volts give about 77 mV of input a volt. The final code
+# resolves 0.5 mV and the span's bisections 1 mV. Their brackets come from what
+# is known by then: every step lies within STEP_MV, give or take STEP_SPREAD_MV
+# from one code to the next, and the ranges below and above zero trim agree
+# within RANGE_SKEW of the upper one. STEP_MV also covers the smaller steps of
+# the extracted column, whose wiring loads the integrating nodes.
+NOMINAL_GAIN = 0.077
+FINAL_LEVEL = 0.16
+FINAL_RESOLUTION = 0.5e-3
+SPAN_RESOLUTION = 1e-3
+STEP_MV = (2.0, 11.0)
+STEP_SPREAD_MV = 3.0
+RANGE_SKEW = 0.25
+MAX_STEPS = 9
 # each bisection may try both ends of its bracket after its steps
-TRIALS = FINAL_BRACKET[1] + MIDDLE_BRACKET[1] + 2 * END_STEPS + 8
+TRIALS = 4 * (MAX_STEPS + 2)
 VVP = "build/rtl/sram_calibration.vvp"
 COSIM = "spice/sram_calibration_cosim.spice"
 KIT_CELLS = ["sg13g2_buf_1"]
 TRIM_BITS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+# output buffers of the controller that drive the other 15 columns
+IDLE_BUFFER = re.compile(r"^XBTRIM(\d+) .*\n", re.MULTILINE)
+IDLE_BUFFERS = 75
 
 
 def rising(cycle):
@@ -48,7 +59,6 @@ def first_falling_edge_after(time):
 # two edges of the release synchroniser, then one decision an edge
 DECISIONS = [first_falling_edge_after(RELEASE_NS) + PERIOD * (2 + bit) for bit in range(5)]
 FIRST_TRIAL_CYCLE = round((DECISIONS[-1] - HALF - FIRST_EDGE) / PERIOD) + 1
-END_NS = rising(FIRST_TRIAL_CYCLE + TRIALS)
 
 
 def pwl(points):
@@ -69,13 +79,15 @@ def every_cycle(first, high, low, rise_at, fall_at):
     return points
 
 
-def phases():
+def phases(first_trial=FIRST_TRIAL_CYCLE):
     """Control levels of the column and the clock and reset of the controller.
 
     Cycle 0 reads row 0. The column then enters calibration cycles, with SMP
-    and CAL closed in the low phase, as sram_control makes them while CAL_EN is
-    high. The controller is in reset from the start, so that its outputs are
-    defined during the read.
+    closed in the low phase and CAL closed throughout, as sram_control makes
+    them while CAL_EN is high. Trial cycles, from first_trial on, open CAL
+    with SMP, so that the bench step reaches a floating RBL. The controller
+    is in reset from the start, so that its outputs are defined during the
+    read.
     """
     high, low = "{vdd}", "0"
     read_end = rising(0) + HALF
@@ -84,15 +96,26 @@ def phases():
         "RST_N": [(0, low), (RELEASE_NS, high)],
         "PRE_B": [(0, low), (rising(0), high), (read_end + 0.3, low), (CALIBRATION_NS + 0.1, high)],
         "SMP": [(0, high)] + every_cycle(0, low, high, 0, HALF),
-        "CAL": [(0, low), (CALIBRATION_NS + 0.1, high)] + every_cycle(1, low, high, 0, HALF),
+        "CAL": [(0, low), (CALIBRATION_NS + 0.1, high)] + every_cycle(first_trial, low, high, 0, HALF),
         "SAE": [(0, low)] + every_cycle(0, high, low, SAE_DELAY, HALF),
         "RWL0": [(0, low), (rising(0) + 0.5, high), (read_end, low)],
     }
 
 
+def smoothed(name):
+    """A 100 ps RC from a level that alter steps at once, then the kit buffer.
+
+    A level altered in a stopped transient is a step of zero rise time, and
+    one such step ended a fast_hot run with a time step too small.
+    """
+    return [f"R{name}_SMOOTH {name}_SRC {name}_IN 10k", f"C{name}_SMOOTH {name}_IN 0 10f",
+            f"XB{name} {name} {name}_IN VDDA VSS sg13g2_buf_1"]
+
+
 def deck(header, netlist, cosim, cells):
-    lines = ["column_trim: start-up search of one column, then offset trials",
-             f".include {header}", f".include {netlist}", f".include {cosim}", cells, "",
+    """The column with its cells and bench sources, and the controller unless cosim is None."""
+    includes = [f".include {header}", f".include {netlist}"] + ([f".include {cosim}"] if cosim else [])
+    lines = ["column_trim: start-up search of one column, then offset trials", *includes, cells, "",
              "* Straight to gmin stepping for the operating point. The direct attempt can meet a",
              "* singular matrix on the floating MID node of an idle cell, which fails the run.",
              ".option noopiter", "",
@@ -101,28 +124,40 @@ def deck(header, netlist, cosim, cells):
              "VDD VDDA 0 {vdd}", "VSS VSS 0 0",
              "VREF_SRC VREF_SRC 0 {vdd-vref_drop}", "RVREF VREF_SRC VREF 1k", "",
              "* controls through kit buffers"]
-    for name, points in phases().items():
+    # without the controller there is no search, and trials start in cycle 2
+    for name, points in phases(FIRST_TRIAL_CYCLE if cosim else 1).items():
         lines.append(f"V{name}_SRC {name}_SRC 0 {pwl(points)}")
         lines.append(f"XB{name} {name} {name}_SRC VDDA VSS sg13g2_buf_1")
-    lines += ["XBSRCH SRCH CAL_EN VDDA VSS sg13g2_buf_1", "",
-              "* Trials take the code from the controller or from bench levels, as SELECT",
-              "* says. The search leaves SELECT at 1 and every level at 0.",
-              "VSELECT SELECT 0 dc 1"]
+    if cosim:
+        lines += ["", "* Trials take the code and SRCH from the controller or from bench levels, as",
+                  "* SELECT says. The search leaves SELECT at 1 and every level at 0.",
+                  "VSELECT SELECT 0 dc 1",
+                  "VSRCH_LEVEL SRCH_LEVEL 0 dc 0",
+                  "BSRCH SRCH_SRC 0 V = V(SELECT) * V(CAL_EN) + (1 - V(SELECT)) * V(SRCH_LEVEL)"]
+    else:
+        lines += ["", "* code and SRCH from bench levels alone", "VSELECT SELECT 0 dc 0",
+                  "VSRCH_LEVEL SRCH_SRC 0 dc 0"]
+    lines += smoothed("SRCH")
     for name in TRIM_BITS:
-        lines.append(f"V{name}_LEVEL {name}_LEVEL 0 dc 0")
-        lines.append(f"B{name} {name}_SRC 0 V = V(SELECT) * V(CAL_{name}) + (1 - V(SELECT)) * V({name}_LEVEL)")
-        lines.append(f"XB{name} {name} {name}_SRC VDDA VSS sg13g2_buf_1")
-    lines += ["", "* start-up logic, column 0 only, the other decisions tied low"]
-    decisions = " ".join(["0"] * 15 + ["DEC"])
-    trims = " ".join([f"NC_TRIM{i}" for i in range(79, 4, -1)] + [f"CAL_{name}" for name in TRIM_BITS])
-    lines.append(f"XCAL VDDA VSS CLK RST_N {decisions} CAL_EN READY {trims} sram_calibration_cosim")
-    lines += ["", "* column, its REF load and 16 cells on RBL, rows 1 to 15 unselected",
+        if cosim:
+            lines.append(f"V{name}_LEVEL {name}_LEVEL 0 dc 0")
+            lines.append(f"B{name} {name}_SRC 0 V = V(SELECT) * V(CAL_{name}) + (1 - V(SELECT)) * V({name}_LEVEL)")
+        else:
+            lines.append(f"V{name}_LEVEL {name}_SRC 0 dc 0")
+        lines += smoothed(name)
+    if cosim:
+        lines += ["", "* start-up logic, column 0 only, the other decisions tied low"]
+        decisions = " ".join(["0"] * 15 + ["DEC"])
+        trims = " ".join([f"NC_TRIM{i}" for i in range(79, 4, -1)] + [f"CAL_{name}" for name in TRIM_BITS])
+        lines.append(f"XCAL VDDA VSS CLK RST_N {decisions} CAL_EN READY {trims} sram_calibration_cosim")
+    lines += ["", "* column, its REF load and 16 cells on RBL, rows 1 to 15 unselected,",
+              "* each row on a foot of sram_row_driver's size",
               "XS RBL REF VREF PRE_B SMP CAL SRCH SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC Q VDDA VSS sram_column_sense",
               "XREF REF VDDA VSS sram_ref_load", "CRBL RBL 0 10f", "CQ Q 0 20f", "CDEC DEC 0 5f"]
     for row in range(16):
         word_line = "RWL0" if row == 0 else "0"
         lines.append(f"XC{row} 0 {word_line} VDDA VDDA RBL VGND{row} VDDA VSS sram_bitcell")
-        lines.append(f"XFOOT{row} VGND{row} {word_line} 0 0 sg13_lv_nmos w=16u l=0.13u ng=8")
+        lines.append(f"XFOOT{row} VGND{row} {word_line} 0 0 sg13_lv_nmos w=14u l=0.13u ng=7")
         lines.append(f"CVGND{row} VGND{row} 0 40f")
     step_shape = [(0, "0")] + every_cycle(0, "1", "0", STEP_DELAY, HALF)
     lines += ["", "* Step into the floating RBL after SMP and CAL open, at the level of STEP_LEVEL,",
@@ -133,7 +168,8 @@ def deck(header, netlist, cosim, cells):
     lines.append("* every cell holds a 1, so row 0 discharges RBL and the others leak most")
     lines.append(".ic " + " ".join(f"v(xc{row}.q)={{vdd}} v(xc{row}.qb)=0" for row in range(16)))
     lines.append(".ic v(xs.dec_set)=0 v(xs.dec_reset)={vdd}")
-    lines += [".save v(rbl) v(ref) v(dec) v(q) v(cal_en) v(ready) "
+    controller = " v(cal_en) v(ready)" if cosim else ""
+    lines += [f".save v(rbl) v(ref) v(dec) v(q) v(srch){controller} "
               + " ".join(f"v({name.lower()})" for name in TRIM_BITS), ".end", ""]
     return "\n".join(lines)
 
@@ -142,41 +178,59 @@ class Column:
     """The column in one transient: the search first, then one trial a cycle.
 
     We stop the transient in the low phase before each trial cycle, set the
-    code and the step there, and resume, so that every trial keeps the
+    code, SRCH and the step there, and resume, so that every trial keeps the
     controller, the mismatch and the cycle history of the search.
     """
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, first_cycle=FIRST_TRIAL_CYCLE, trials=TRIALS):
         self.session = session
         self.vdd = vdd
-        self.cycle = FIRST_TRIAL_CYCLE
+        self.cycle = first_cycle
         self.trials = 0
+        self.limit = trials
+        self.started = False
+        self.record = []
 
     def level(self, values, name):
         if name.lower() not in values:
             raise MeasurementError(f"ngspice printed no {name}")
         return trim_search.logic_level(values[name.lower()], self.vdd, name)
 
-    def search(self):
-        """Controller's search from the state a read leaves, with its final code."""
-        stop = rising(self.cycle) - SETUP_NS
+    def start(self, measures=()):
+        """Transient up to the low phase before the first trial, with its measures."""
+        if self.started:
+            raise MeasurementError("the transient has started already")
+        self.started = True
+        end = rising(self.cycle + self.limit)
         # XSPICE devices drop trtol to 1 for the whole circuit. We keep ngspice's
         # default of 7, as the plain analog benches have it.
-        commands = ["set xtrtol=7", f"stop when time > {stop:.3f}n", f"tran {MAX_STEP_NS}n {END_NS:.3f}n 0 {MAX_STEP_NS}n"]
-        done = stop - 0.1
+        commands = ["set xtrtol=7", f"stop when time > {rising(self.cycle) - SETUP_NS:.3f}n",
+                    f"tran {MAX_STEP_NS}n {end:.3f}n 0 {MAX_STEP_NS}n"]
+        return trim_search.measures(self.session.run(commands + list(measures)))
+
+    def search(self):
+        """Controller's search from the state a read leaves, with its final code."""
+        if self.cycle != FIRST_TRIAL_CYCLE:
+            raise MeasurementError("the search needs trials to start after the last decision")
+        done = rising(self.cycle) - SETUP_NS - 0.1
+        commands = []
         for bit, time in enumerate(DECISIONS):
             commands.append(f"meas tran decision{bit} find v(dec) at={time - 0.2:.3f}n")
         for name in TRIM_BITS:
             commands.append(f"meas tran final_{name} find v({name}) at={done:.3f}n")
         commands += [f"meas tran ready_after find v(ready) at={done:.3f}n",
                      f"meas tran cal_en_after find v(cal_en) at={done:.3f}n",
+                     f"meas tran srch_after find v(srch) at={done:.3f}n",
                      f"meas tran cal_en_before find v(cal_en) at={DECISIONS[0] - 1:.3f}n",
+                     f"meas tran srch_before find v(srch) at={DECISIONS[0] - 1:.3f}n",
                      f"meas tran ready_before find v(ready) at={DECISIONS[-1] - 1:.3f}n"]
-        values = trim_search.measures(self.session.run(commands))
+        values = self.start(commands)
 
-        if not self.level(values, "cal_en_before") or self.level(values, "ready_before"):
-            raise MeasurementError("the controller was not searching after the release")
-        if self.level(values, "cal_en_after") or not self.level(values, "ready_after"):
+        if (not self.level(values, "cal_en_before") or not self.level(values, "srch_before")
+                or self.level(values, "ready_before")):
+            raise MeasurementError("the controller was not searching with SRCH after the release")
+        if (self.level(values, "cal_en_after") or self.level(values, "srch_after")
+                or not self.level(values, "ready_after")):
             raise MeasurementError("the controller did not finish its search")
         decisions = [self.level(values, f"decision{bit}") for bit in range(5)]
         code = trim_search.code_from_bits([self.level(values, f"final_{name}") for name in TRIM_BITS])
@@ -184,9 +238,12 @@ class Column:
             raise MeasurementError(f"final code {code} does not follow the decisions {decisions}")
         return code
 
-    def set_code(self, code):
-        """Bench code from now on, or the controller's with None."""
-        commands = [f"alter vselect dc={1 if code is None else 0}"]
+    def set_code(self, code, search=False):
+        """Bench code and SRCH from now on, or the controller's with None."""
+        if code is not None and not 0 <= code <= 31:
+            raise MeasurementError(f"no trim code {code}")
+        commands = [f"alter vselect dc={1 if code is None else 0}",
+                    f"alter vsrch_level dc={self.vdd if code is not None and search else 0}"]
         for bit, name in enumerate(TRIM_BITS):
             value = 0 if code is None else (code >> (4 - bit) & 1) * self.vdd
             commands.append(f"alter v{name.lower()}_level dc={value}")
@@ -194,8 +251,8 @@ class Column:
 
     def trial(self, level):
         """One cycle: the input just before SAE and the decision it gave."""
-        if self.trials == TRIALS:
-            raise MeasurementError(f"more than {TRIALS} trials")
+        if self.trials == self.limit:
+            raise MeasurementError(f"more than {self.limit} trials")
         edge = rising(self.cycle)
         self.trials += 1
         self.cycle += 1
@@ -211,11 +268,53 @@ class Column:
         complement = trim_search.logic_level(trim_search.measure(lines, "q_after"), self.vdd, "Q")
         if decision == complement:
             raise MeasurementError("DEC and Q agree after SAE")
+        self.record.append((level, vin))
         return decision, vin
 
-    def threshold(self, low, high, steps):
+    def threshold(self, low, high, steps, resolution):
         """Trip point at the present code, and the step level there."""
-        return trim_search.bisect(self.trial, low, high, steps)
+        return trim_search.bisect(self.trial, low, high, steps, resolution)
+
+    def gain(self):
+        """Input per bench level, from the two trials furthest apart."""
+        if len(self.record) < 2:
+            raise MeasurementError("the input gain needs two trials")
+        (low, low_vin), (high, high_vin) = min(self.record), max(self.record)
+        if not high > low or not high_vin > low_vin:
+            raise MeasurementError("the input does not rise with the bench level")
+        return (high_vin - low_vin) / (high - low)
+
+
+def bracket(column, known, low_mv, high_mv):
+    """Bench levels that set inputs from low_mv to high_mv, from a known trip."""
+    gain = column.gain()
+    return known[1] + 1e-3 * low_mv / gain, known[1] + 1e-3 * high_mv / gain
+
+
+def offsets(column, final):
+    """Trip points after the search, at zero trim and at both ends of the DAC.
+
+    The final code keeps the controller's code and SRCH, which is low as in a
+    read. Code 16 with SRCH high is exactly zero trim, and codes 0 and 31
+    have SRCH low, as a trimmed read has it.
+    """
+    trips = {final: column.threshold(-FINAL_LEVEL, FINAL_LEVEL, MAX_STEPS, FINAL_RESOLUTION)}
+    least, most = STEP_MV
+    codes = final - 15.5
+    low, high = sorted((-codes * least, -codes * most))
+    column.set_code(16, search=True)
+    zero = column.threshold(*bracket(column, trips[final], low - STEP_SPREAD_MV, high + STEP_SPREAD_MV),
+                            MAX_STEPS, SPAN_RESOLUTION)
+    if 31 not in trips:
+        column.set_code(31)
+        trips[31] = column.threshold(*bracket(column, zero, 15.5 * least - STEP_SPREAD_MV,
+                                              15.5 * most + STEP_SPREAD_MV), MAX_STEPS, SPAN_RESOLUTION)
+    if 0 not in trips:
+        upper = 1e3 * (trips[31][0] - zero[0])
+        column.set_code(0)
+        trips[0] = column.threshold(*bracket(column, zero, -(1 + RANGE_SKEW) * upper,
+                                             -(1 - RANGE_SKEW) * upper), MAX_STEPS, SPAN_RESOLUTION)
+    return {code: vin for code, (vin, _) in trips.items()}, zero[0]
 
 
 def fail(message):
@@ -223,55 +322,64 @@ def fail(message):
     sys.exit(1)
 
 
-def main():
+def environment():
+    """The run folder, the signoff header and netlist, and the supply."""
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        pdk = os.environ["PDK_ROOT"]
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), os.environ["PDK_ROOT"])
     except (KeyError, ValueError) as error:
-        fail(f"environment incomplete: {error}")
+        raise MeasurementError(f"environment incomplete: {error}") from None
+
+
+def lean_controller(cosim):
+    """The controller's netlist without the output buffers of the other columns.
+
+    They drive nothing in this bench and hold about 300 of its devices, two
+    thirds of its run time. Column 0 keeps its buffers on TRIM4 to TRIM0,
+    CAL_EN and READY.
+    """
+    lean, count = IDLE_BUFFER.subn(lambda match: "" if int(match.group(1)) >= 5 else match.group(0), cosim)
+    if count - 5 != IDLE_BUFFERS:
+        raise MeasurementError(f"{COSIM} holds {count} trim buffers, not {IDLE_BUFFERS + 5}")
+    return lean
+
+
+def open_session(name, controller=True):
+    """The column_trim deck written into the run folder, loaded in ngspice."""
+    folder, header, netlist, vdd, pdk = environment()
     root = os.getcwd()
     library = os.path.join(pdk, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    vvp = os.path.join(root, VVP)
-    if not os.path.isfile(vvp):
-        fail(f"{VVP} is missing, run make rtl")
-
-    session = None
-    try:
+    cosim = None
+    if controller:
+        vvp = os.path.join(root, VVP)
+        if not os.path.isfile(vvp):
+            raise MeasurementError(f"{VVP} is missing, run make rtl")
         # The controller's model line names $ROOT, as in signoff decks, and we
         # link the compiled logic into the run folder the same way.
         with open(os.path.join(root, COSIM)) as handle:
-            cosim = handle.read()
-        if f"$ROOT/{VVP}" not in cosim:
+            text = handle.read()
+        if f"$ROOT/{VVP}" not in text:
             raise MeasurementError(f"{COSIM} does not load $ROOT/{VVP}")
         link = os.path.join(folder, os.path.basename(VVP))
         if os.path.lexists(link):
             os.remove(link)
         os.symlink(vvp, link)
-        with open(os.path.join(folder, "sram_calibration_cosim.spice"), "w") as handle:
-            handle.write(cosim.replace(f"$ROOT/{VVP}", os.path.basename(VVP)))
-        with open(os.path.join(folder, "column_trim.sp"), "w") as handle:
-            handle.write(deck(header, netlist, "sram_calibration_cosim.spice",
-                              kit_cells(library, KIT_CELLS, netlist)))
+        cosim = "sram_calibration_cosim.spice"
+        with open(os.path.join(folder, cosim), "w") as handle:
+            handle.write(lean_controller(text).replace(f"$ROOT/{VVP}", os.path.basename(VVP)))
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(deck(header, netlist, cosim, kit_cells(library, KIT_CELLS, netlist)))
+    session = trim_search.Session(f"{name}.sp", folder, os.path.join(folder, f"{name}.log"))
+    return session, vdd
 
-        session = trim_search.Session("column_trim.sp", folder, os.path.join(folder, "column_trim.log"))
+
+def main():
+    session = None
+    try:
+        session, vdd = open_session("column_trim")
         column = Column(session, vdd)
         final = column.search()
-        level, steps = FINAL_BRACKET
-        trips = {final: column.threshold(-level, level, steps)}
-        if 16 not in trips:
-            level, steps = MIDDLE_BRACKET
-            column.set_code(16)
-            trips[16] = column.threshold(-level, level, steps)
-        middle = trips[16][1]
-        for code, low, high in ((31, middle, FULL_SCALE), (0, -FULL_SCALE, middle)):
-            if code not in trips:
-                column.set_code(code)
-                trips[code] = column.threshold(low, high, END_STEPS)
-        thresholds = {code: vin for code, (vin, _) in trips.items()}
-        figures = trim_search.trim_figures(thresholds, final)
+        figures = trim_search.trim_figures(*offsets(column, final), final)
     except (OSError, MeasurementError, KitCellError) as error:
         fail(str(error))
     finally:

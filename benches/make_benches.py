@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro decks macro.sp, low_supply.sp and critical_read.sp."""
+"""Types out the whole-macro decks macro.sp, low_hold.sp, low_read.sp and critical_read.sp, and read_path.sp."""
 
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 PERIOD = 10e-9
 EDGE = 100e-12
-RAMP = 20e-9
 WORDS = 16
 BITS = 16
-RELEASE_NS = 32
-# The pattern starts at a fixed cycle; if READY comes earlier, the first write is repeated.
-FIRST_ACCESS_CYCLE = 12
+# A 5 ns ramp and 12 ns of reset keep the power-up to the first cycle of the search.
+RAMP = 5e-9
+RELEASE = 12e-9
 HIERARCHY = ["sram16x16.spice", "sram16x16_core.spice", "sram_array.spice", "sram_decoder.spice", "sram_calibration_cosim.spice"]
 
 
@@ -22,6 +21,19 @@ def word(address):
 
 def ns(seconds):
     return f"{seconds * 1e9:.4f}n"
+
+
+def first_access_cycle(release):
+    """The first edge after READY.
+
+    The controller passes the release through two falling-edge flops and then decides
+    one bit a falling edge, so READY rises at the falling edge of cycle c + 6, where c
+    is the cycle that holds the release. The count is the RTL's at every corner.
+    """
+    cycle = int(release // PERIOD)
+    if release - cycle * PERIOD >= PERIOD / 2 - EDGE:
+        raise ValueError("the release must fall in the high phase of the clock")
+    return cycle + 7
 
 
 class Stimulus:
@@ -48,21 +60,28 @@ class Stimulus:
         return out
 
 
-def access(stimulus, cycle, write, address, data=None):
-    values = {"CE": "{vdd}", "WE": "{vdd}" if write else "0"}
-    values |= {f"A{bit}": "{vdd}" if address >> bit & 1 else "0" for bit in range(4)}
+def access(stimulus, cycle, write, address, data=None, high="{vdd}"):
+    values = {"CE": high, "WE": high if write else "0"}
+    values |= {f"A{bit}": high if address >> bit & 1 else "0" for bit in range(4)}
     if data is not None:
-        values |= {f"D{bit}": "{vdd}" if data >> bit & 1 else "0" for bit in range(BITS)}
+        values |= {f"D{bit}": high if data >> bit & 1 else "0" for bit in range(BITS)}
     stimulus.cycle(cycle, values)
 
 
-def pin_names():
-    return ["CE", "WE", "RST_N", *(f"A{bit}" for bit in range(4)), *(f"D{bit}" for bit in range(BITS))]
+def pin_names(reset=True):
+    return ["CE", "WE", *(["RST_N"] if reset else []), *(f"A{bit}" for bit in range(4)), *(f"D{bit}" for bit in range(BITS))]
 
 
 def macro_ports():
     return " ".join(["CLK RST_N CE WE A3 A2 A1 A0", *(f"D{bit}" for bit in range(BITS - 1, -1, -1)),
                      *(f"Q{bit}" for bit in range(BITS - 1, -1, -1)), "READY VREF VDD 0"])
+
+
+def core_ports():
+    trim = " ".join("TRIMHI" if bit % 5 == 4 else "TRIMLO" for bit in range(5 * BITS - 1, -1, -1))
+    return " ".join(["VDD 0 CLK CE WE A3 A2 A1 A0", *(f"D{bit}" for bit in range(BITS - 1, -1, -1)),
+                     *(f"Q{bit}" for bit in range(BITS - 1, -1, -1)), "VREF CAL_EN READY", trim,
+                     *(f"DEC{bit}" for bit in range(BITS - 1, -1, -1))])
 
 
 def cell_starts(pattern, array="xdut.xcore.xarr"):
@@ -75,7 +94,12 @@ def cell_starts(pattern, array="xdut.xcore.xarr"):
     return out
 
 
-def read_checks(reads, tag):
+def unwritten(row, column):
+    """Every cell starts at the complement of the bit written there, so that every write flips it."""
+    return not word(row) >> column & 1
+
+
+def read_checks(reads, tag, threshold="vdd/2"):
     """Q sampled one nanosecond before the next edge, against the word written there."""
     out, terms = [], []
     for index, (cycle, address) in enumerate(reads):
@@ -84,7 +108,7 @@ def read_checks(reads, tag):
         for bit in range(BITS):
             name = f"{tag}{index}_{bit}"
             out.append(f".meas tran {name} find v(Q{bit}) at={ns((cycle + 1) * PERIOD - 1e-9)}")
-            bits.append(f"({name} {'>' if expected >> bit & 1 else '<'} vdd/2)")
+            bits.append(f"({name} {'>' if expected >> bit & 1 else '<'} {threshold})")
         out.append(f".meas tran {tag}ok{index} param='{' + '.join(bits)}'")
         terms.append(f"{tag}ok{index}")
     return out, terms
@@ -97,24 +121,47 @@ def supplies(vdd_points):
     return [f"VDD VDD 0 pwl({pairs})", f"VDDB VDDB 0 pwl({pairs})", f"VREFS VREFS 0 pwl({vref})", "RVREF VREFS VREF 1k"]
 
 
-def common(title, vdd_points, end_cycle):
+SOLVER = ["", "* KLU, since the sparse solver takes six times longer on the whole array. The function",
+          "* checks need levels, not picoseconds, so a looser reltol halves the run, and the",
+          "* trapezoidal rule takes a fifth fewer Newton iterations than gear. A trtol of 8 rather",
+          "* than 7 brings the macro at fast_hot under 19 CPU minutes. Keep it at 8 or less and the",
+          "* time step at 200 ps: a trtol of 10 misread zeros at fast_hot, and a larger step stops",
+          "* the power-up with 'timestep too small' on VREF.",
+          ".option klu reltol=1e-3 method=trap trtol=8"]
+# Largest time step of the whole-macro decks, taken in the quiet part of each cycle
+STEP = "200p"
+COSIM = ["", "* An XSPICE device drops trtol to 1 for the whole circuit, which doubles the run. We set",
+         "* it back, since every bridge edge is a kit buffer's.", ".control", "set xtrtol=8", ".endc"]
+
+
+def clock(high="{vdd}"):
+    return ["", "* clock through a kit buffer", f"VSCLK SCLK 0 pulse(0 {high} 0 100p 100p 4.9n 10n)", "XBCLK CLK SCLK VDDB 0 sg13g2_buf_2"]
+
+
+def common(title, vdd_points, high="{vdd}"):
     lines = [title, *(f".include ../spice/{name}" for name in HIERARCHY), "", "* supplies and reference"]
-    lines += supplies(vdd_points)
-    lines += ["", "* KLU, since the sparse solver takes six times longer on the whole array. The function",
-              "* checks need levels, not picoseconds, so a looser reltol halves the run.", ".option klu reltol=1e-3",
-              "", "* An XSPICE device drops trtol to 1 for the whole circuit, which doubles the run. We keep",
-              "* the analog default, since every bridge edge is a kit buffer's.", ".control", "set xtrtol=7", ".endc"]
-    lines += ["", "* clock through a kit buffer", "VSCLK SCLK 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)", "XBCLK CLK SCLK VDDB 0 sg13g2_buf_2"]
+    lines += supplies(vdd_points) + SOLVER + COSIM + clock(high)
     lines += ["", "* macro and its loads", f"XDUT {macro_ports()} sram16x16"]
     lines += [f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)] + ["CREADY READY 0 20f"]
     return lines
 
 
+def calibrated_start(stimulus, high="{vdd}"):
+    """Reset from power-up; CE held high with a write of word 0 while the search runs."""
+    stimulus.set("RST_N", RELEASE, high)
+    access(stimulus, 1, True, 0, word(0), high)
+    return first_access_cycle(RELEASE)
+
+
+def ready_measures(half="vdd/2"):
+    return [f".meas tran t_ready when v(READY)='{half}' rise=1",
+            f".meas tran calibration_cycles param='ceil((t_ready-{ns(RELEASE)})/10n)'"]
+
+
 def macro():
     stimulus = Stimulus(pin_names())
-    stimulus.set("RST_N", RELEASE_NS * 1e-9, "{vdd}")
-    access(stimulus, 1, True, 0, word(0))
-    cycle, reads = FIRST_ACCESS_CYCLE, []
+    first = cycle = calibrated_start(stimulus)
+    reads = []
     for address in range(WORDS):
         access(stimulus, cycle, True, address, word(address))
         access(stimulus, cycle + 1, False, address)
@@ -126,68 +173,80 @@ def macro():
         reads.append((cycle, address))
         cycle += 1
     end = cycle * PERIOD
-    lines = common("macro: power-up, calibration, alternating writes and reads, second read (generated by benches/make_benches.py)", [(0, "0"), (RAMP, "vdd")], cycle)
+    lines = common("macro: power-up, calibration, alternating writes and reads, second read (generated by benches/make_benches.py)",
+                   [(0, "0"), (RAMP, "vdd")])
     lines += ["", "* inputs through kit buffers"] + stimulus.lines()
     lines += ["", "* cells start in a known state"] + cell_starts(lambda row, column: (row + column) % 2)
     checks, terms = read_checks(reads, "r")
-    lines += ["", ".save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(READY) i(VDD)",
-              f".tran 100p {ns(end)}", "", "* figures"]
-    lines += [f".meas tran t_ready when v(READY)='vdd/2' rise=1",
-              f".meas tran calibration_cycles param='ceil((t_ready-{RELEASE_NS}n)/10n)'",
-              f".meas tran supply_current avg i(VDD) from={ns(FIRST_ACCESS_CYCLE * PERIOD)} to={ns(alternating_end * PERIOD)}",
+    lines += ["", ".save " + " ".join(f"v(Q{bit})" for bit in range(BITS)) + " v(READY) i(VDD)",
+              f".tran {STEP} {ns(end)}", "", "* figures"]
+    lines += ready_measures()
+    lines += [f".meas tran supply_current avg i(VDD) from={ns(first * PERIOD)} to={ns(alternating_end * PERIOD)}",
               ".meas tran supply_power_mw param='-supply_current*vdd*1000'"]
     lines += checks + [f".meas tran bits_correct param='{' + '.join(terms)}'", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def low_supply():
-    """Write at vdd, hold at 0.8 V with the clock running idle, read back; then recalibrate, write and read at 0.95 V."""
+def low_read():
+    """Power-up at 0.95 V, calibration there, then alternating writes and reads of every word."""
+    low, half = "0.95", "0.475"
     stimulus = Stimulus(pin_names())
-    stimulus.set("RST_N", RELEASE_NS * 1e-9, "{vdd}")
-    access(stimulus, 1, True, 0, word(0))
-    cycle, retained, low = FIRST_ACCESS_CYCLE, [], []
+    first = cycle = calibrated_start(stimulus, low)
+    reads = []
+    for address in range(WORDS):
+        access(stimulus, cycle, True, address, word(address), low)
+        access(stimulus, cycle + 1, False, address, high=low)
+        reads.append((cycle + 1, address))
+        cycle += 2
+    end = cycle * PERIOD
+    lines = common("low_read: calibration, writes and reads at 0.95 V (generated by benches/make_benches.py)",
+                   [(0, "0"), (RAMP, low)], low)
+    lines += ["", "* inputs through kit buffers at the low supply"] + stimulus.lines()
+    lines += ["", "* cells start at the complement of the data"] + cell_starts(unwritten)
+    checks, terms = read_checks(reads, "l", half)
+    lines += ["", ".save " + " ".join(f"v(Q{bit})" for bit in range(BITS)) + " v(READY)", f".tran {STEP} {ns(end)}", "", "* figures"]
+    lines += ready_measures(half) + checks
+    lines += ["* CE is gated until READY, so READY high at the first access is part of every bit.",
+              f".meas tran ready_at_first_access find v(READY) at={ns(first * PERIOD)}",
+              f".meas tran bits_correct_0v95 param='(ready_at_first_access > {half}) * ({' + '.join(terms)})'", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def low_hold():
+    """Write every word at VDD, hold at 0.8 V with the clock running idle, read back at VDD.
+
+    Retention needs no search, so the core runs at mid-scale trim without the controller,
+    as critical_read does.
+    """
+    stimulus = Stimulus(pin_names(reset=False))
+    cycle, retained = 1, []
     for address in range(WORDS):
         access(stimulus, cycle, True, address, word(address))
         cycle += 1
     stimulus.cycle(cycle, {"CE": "0"})
-    hold_start = cycle * PERIOD
-    cycle += 7
+    hold_start = cycle * PERIOD + 1e-9
+    cycle += 4
     hold_end = cycle * PERIOD
     for address in range(WORDS):
         access(stimulus, cycle, False, address)
         retained.append((cycle, address))
         cycle += 1
-    second_reset = cycle * PERIOD + 2e-9
-    stimulus.set("RST_N", second_reset, "0")
-    stimulus.set("RST_N", second_reset + 30e-9, "{vdd}")
-    release = second_reset + 30e-9
-    stimulus.cycle(cycle, {"CE": "{vdd}", "WE": "{vdd}"})
-    access(stimulus, cycle, True, 0, word(0) ^ 0xFFFF)
-    cycle += FIRST_ACCESS_CYCLE - 2
-    for address in range(WORDS):
-        access(stimulus, cycle, True, address, word(address) ^ 0xFFFF)
-        access(stimulus, cycle + 1, False, address)
-        low.append((cycle + 1, address))
-        cycle += 2
     end = cycle * PERIOD
-    points = [(0, "0"), (RAMP, "vdd"), (hold_start + 1e-9, "vdd"), (hold_start + 11e-9, "0.8"), (hold_end - 21e-9, "0.8"),
-              (hold_end - 11e-9, "vdd"), (second_reset, "vdd"), (second_reset + 10e-9, "0.95")]
-    lines = common("low_supply: hold at 0.8 V, then calibration, writes and reads at 0.95 V (generated by benches/make_benches.py)", points, cycle)
+    # 24 ns flat at 0.8 V, then 7 ns for VREF to settle (2 ns through 1 kOhm) before the first read
+    points = [(0, "0"), (2e-9, "vdd"), (hold_start, "vdd"), (hold_start + 4e-9, "0.8"), (hold_end - 11e-9, "0.8"), (hold_end - 7e-9, "vdd")]
+    lines = ["low_hold: writes at VDD, hold at 0.8 V, reads at VDD (generated by benches/make_benches.py)",
+             *(f".include ../spice/{name}" for name in HIERARCHY[1:4]), "", "* supplies and reference",
+             "* The supplies ramp in the first 2 ns, so that the operating point is the trivial one at zero."]
+    lines += supplies(points) + SOLVER + clock()
+    lines += ["", "* mid-scale trim, normal mode", "XTHI TRIMHI VDDB VDDB 0 sg13g2_buf_1", "XTLO TRIMLO 0 VDDB 0 sg13g2_buf_1",
+              "XRDY READY VDDB VDDB 0 sg13g2_buf_1", "XCEN CAL_EN 0 VDDB 0 sg13g2_buf_1"]
     lines += ["", "* inputs through kit buffers"] + stimulus.lines()
-    lines += ["", "* cells start in a known state"] + cell_starts(lambda row, column: (row + column) % 2)
-    first, first_terms = read_checks(retained, "h")
-    second = []
-    for index, (read_cycle, address) in enumerate(low):
-        expected = word(address) ^ 0xFFFF
-        bits = []
-        for bit in range(BITS):
-            name = f"l{index}_{bit}"
-            second.append(f".meas tran {name} find v(Q{bit}) at={ns((read_cycle + 1) * PERIOD - 1e-9)}")
-            bits.append(f"({name} {'>' if expected >> bit & 1 else '<'} 0.475)")
-        second.append(f".meas tran lok{index} param='{' + '.join(bits)}'")
-    lines += ["", ".save " + " ".join(f"v(Q{bit})" for bit in range(BITS)) + " v(READY)", f".tran 100p {ns(end)}", "", "* figures"]
-    lines += first + [f".meas tran retained_bits param='{' + '.join(first_terms)}'"]
-    lines += second + [f".meas tran bits_correct_0v95 param='{' + '.join(f'lok{i}' for i in range(len(low)))}'", ".end"]
+    lines += ["", "* core and its loads", f"XDUT {core_ports()} sram16x16_core"] + [f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)]
+    lines += ["", "* cells start at the complement of the data"] + cell_starts(unwritten, "xdut.xarr")
+    checks, terms = read_checks(retained, "h")
+    lines += ["", ".save " + " ".join(f"v(Q{bit})" for bit in range(BITS)) + " v(VDD)", f".tran {STEP} {ns(end)}", "", "* figures",
+              f".meas tran hold_supply_v max v(VDD) from={ns(hold_start + 5e-9)} to={ns(hold_end - 12e-9)}"]
+    lines += checks + [f".meas tran retained_bits param='{' + '.join(terms)}'", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -201,7 +260,6 @@ def access_measures(fall_edge, rise_edge):
 
 def critical_read():
     """Row 15 holds all ones, so all 16 cells discharge through its foot; row 14 holds zeros and every other row ones."""
-    trim = " ".join("TRIMHI" if bit % 5 == 4 else "TRIMLO" for bit in range(5 * BITS - 1, -1, -1))
     stimulus = Stimulus(["CE", "WE", *(f"A{bit}" for bit in range(4))])
     for cycle, address in ((1, 15), (2, 14), (3, 15)):
         access(stimulus, cycle, False, address)
@@ -215,9 +273,7 @@ def critical_read():
              "XRDY READY VDDB VDDB 0 sg13g2_buf_1", "XCEN CAL_EN 0 VDDB 0 sg13g2_buf_1",
              "", "* data inputs unused in reads", *(f"XD{bit} D{bit} 0 VDDB 0 sg13g2_buf_1" for bit in range(BITS)),
              "", "* inputs through kit buffers", *stimulus.lines(), "",
-             " ".join(["XDUT VDD 0 CLK CE WE A3 A2 A1 A0", *(f"D{bit}" for bit in range(BITS - 1, -1, -1)),
-                       *(f"Q{bit}" for bit in range(BITS - 1, -1, -1)), "VREF CAL_EN READY", trim,
-                       *(f"DEC{bit}" for bit in range(BITS - 1, -1, -1)), "sram16x16_core"]),
+             f"XDUT {core_ports()} sram16x16_core",
              *(f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)), "", "* cell data"]
     lines += cell_starts(lambda row, column: row != 14, "xdut.xarr")
     lines += ["", "* KLU, since the sparse solver takes six times longer on the whole array", ".option klu",
@@ -235,7 +291,97 @@ def critical_read():
     return "\n".join(lines) + "\n"
 
 
+def margin_measures(first_edge, second_edge, end):
+    """Smallest REF - RBL in the read of a 1 and RBL - REF in the read of a 0, over each decision window.
+
+    A window opens where SAE crosses half the supply and closes where the StrongARM outputs
+    have split by half the supply. The SAE kick moves RBL and REF apart inside it, so the
+    value at the edge alone overstates the margin.
+    """
+    lines = ["let half = v(VDD)[length(v(VDD)) - 1] / 2",
+             "let one_wave = v(REF) - v(RBL)", "let zero_wave = v(RBL) - v(REF)",
+             "let split_wave = abs(v(xcs.out_rbl) - v(xcs.out_ref))"]
+    for read, start, stop in (("one", first_edge, second_edge), ("zero", second_edge, end)):
+        lines += [f"meas tran sae_{read} when v(SAE)=$&half rise=1 from={ns(start)} to={ns(stop)}",
+                  f"meas tran split_{read} when split_wave=$&half rise=1 from=$&sae_{read} to={ns(stop)}",
+                  f"meas tran low_{read} min {read}_wave from=$&sae_{read} to=$&split_{read}",
+                  f"meas tran edge_{read} find {read}_wave at=$&sae_{read}",
+                  f"let sae_margin_{read}_mv = low_{read} * 1000",
+                  f"let sae_edge_{read}_mv = edge_{read} * 1000",
+                  f"let decision_{read}_ps = (split_{read} - sae_{read}) * 1e12"]
+    lines.append("print sae_margin_one_mv sae_margin_zero_mv sae_edge_one_mv sae_edge_zero_mv decision_one_ps decision_zero_ps")
+    return lines
+
+
+def gate_loads(line, columns, nmos, pmos):
+    """The input gates of the other columns on one control line, as one kit inverter of their summed width."""
+    drain = f"L{line}" if nmos else "VDD"
+    out = [f"XL{line}_P {drain} {line} VDD VDD sg13_lv_pmos w={pmos * columns:g}u l=0.13u ng={round(pmos * columns / 0.5)}"] if pmos else []
+    if nmos:
+        out.append(f"XL{line}_N L{line} {line} 0 0 sg13_lv_nmos w={nmos * columns:g}u l=0.13u ng={round(nmos * columns / 0.5)}")
+    return out
+
+
+def read_path():
+    """One column's read path: control, decoder, 16 cells on RBL, the sense column and its REF load.
+
+    Row 15 holds ones across the whole row and is read first; row 14 holds a zero in the
+    column and is read next. The other rows hold ones, for the most leakage onto RBL.
+    """
+    first_edge, second_edge, end = 5e-9, 15e-9, 19.5e-9
+    others = BITS - 1
+    stimulus = Stimulus(["CE", "WE", *(f"A{bit}" for bit in range(4))])
+    stimulus.levels["CE"] += [(1e-9, "0"), (1e-9 + EDGE, "{vdd}"), (second_edge + 3e-9, "{vdd}"), (second_edge + 3e-9 + EDGE, "0")]
+    for bit in range(4):
+        stimulus.levels[f"A{bit}"] += [(1e-9, "0"), (1e-9 + EDGE, "{vdd}")]
+    stimulus.set("A0", second_edge - PERIOD / 2, "0")
+    lines = ["read_path: one column's read path from CLK, a 1 and then a 0, margin at SAE (generated by benches/make_benches.py)",
+             ".include ../spice/sram_decoder.spice", "", "* supplies and reference",
+             "* The supplies ramp in the first 2 ns, so that the operating point is the trivial one at zero.",
+             "VDD VDD 0 pwl(0 0 2n {vdd})", "VDDB VDDB 0 pwl(0 0 2n {vdd})", "VREFS VREFS 0 pwl(0 0 2n {vdd-vref_drop})", "RVREF VREFS VREF 1k",
+             "* one column's share of the core's 2 pF of VREF decoupling",
+             "XCVREF VREF 0 cap_cmim w=9.2u l=9.2u",
+             "", "* clock through a kit buffer, first edge at 5 ns after 3 ns of precharge",
+             f"VSCLK SCLK 0 pulse(0 {{vdd}} {ns(first_edge - EDGE / 2)} 100p 100p 4.9n 10n)", "XBCLK CLK SCLK VDDB 0 sg13g2_buf_2",
+             "", "* mid-scale trim, normal mode, data inputs unused",
+             "XTHI TRIMHI VDDB VDDB 0 sg13g2_buf_1", "XTLO TRIMLO 0 VDDB 0 sg13g2_buf_1",
+             "XRDY READY VDDB VDDB 0 sg13g2_buf_1", "XCEN CAL_EN 0 VDDB 0 sg13g2_buf_1", "XDLO DLOW 0 VDDB 0 sg13g2_buf_1",
+             "", "* inputs through kit buffers", *stimulus.lines(), "",
+             " ".join(["XCTL CLK CE WE A3 A2 A1 A0", *(["DLOW"] * BITS), "CAL_EN READY AR3 AR2 AR1 AR0",
+                       *(f"DR{bit}" for bit in range(BITS - 1, -1, -1)), "WPH RPH PRE_B SMP CAL SRCH SAE VDD 0 sram_control"]),
+             " ".join(["XDEC AR3 AR2 AR1 AR0 WPH RPH", *(f"WWL{row}" for row in range(WORDS - 1, -1, -1)),
+                       *(f"RWL{row}" for row in range(WORDS - 1, -1, -1)), *(f"VGND{row}" for row in range(WORDS - 1, -1, -1)),
+                       "VDD 0 sram_decoder"]),
+             "", "* the column under test",
+             "XCS RBL REF VREF PRE_B SMP CAL SRCH SAE TRIMHI TRIMLO TRIMLO TRIMLO TRIMLO DEC Q VDD 0 sram_column_sense",
+             "XRL REF VDD 0 sram_ref_load", "CQ Q 0 20f", "CWRBL RBL 0 10f"]
+    lines += ["", "* 16 cells on RBL, one in each row, with BL and BLB high as the idle write driver holds them"]
+    lines += [f"XC{row} WWL{row} RWL{row} VDD VDD RBL VGND{row} VDD 0 sram_bitcell" for row in range(WORDS)]
+    lines += ["* The rest of row 15 holds ones, so the foot carries 16 read currents. Their RBLs are held",
+              "* at VDD, so the current does not fall as they discharge: the largest VGND rise."]
+    lines += [f"XR15_{column} WWL15 RWL15 VDD VDD VDD VGND15 VDD 0 sram_bitcell" for column in range(others)]
+    lines += ["* the rest of row 14 holds zeros and loads RWL14 alike"]
+    lines += [f"XR14_{column} WWL14 RWL14 VDD VDD VDD VGND14 VDD 0 sram_bitcell" for column in range(others)]
+    lines += ["", "* estimated row wires, as in sram_array"]
+    for row in range(WORDS):
+        lines += [f"CWWWL{row} WWL{row} 0 32f", f"CWRWL{row} RWL{row} 0 32f", f"CWVGND{row} VGND{row} 0 40f"]
+    lines += ["", "* the other 15 columns on the control lines, and the lines' wires as in sram16x16_core"]
+    lines += gate_loads("SAE", others, 1.0, 2.0) + gate_loads("SMP", others, 0.3, 0.6) + gate_loads("CAL", others, 0.3, 0.6)
+    lines += gate_loads("SRCH", others, 0.3, 0.6) + gate_loads("PRE_B", others, 0, 0.5)
+    lines += [f"CW{line} {line} 0 32f" for line in ("SAE", "PRE_B", "SMP", "CAL", "SRCH", "WPH")]
+    lines += ["", "* cell data"]
+    lines += [f".ic v(xc{row}.{'qb' if row == 14 else 'q'})=0.3" for row in range(WORDS)]
+    lines += [f".ic v(xr15_{column}.q)=0.3" for column in range(others)]
+    lines += [f".ic v(xr14_{column}.qb)=0.3" for column in range(others)]
+    lines += ["", "* KLU, since the sparse solver spends half the run factoring", ".option klu",
+              ".save v(VDD) v(CLK) v(SAE) v(RBL) v(REF) v(Q) v(xcs.out_rbl) v(xcs.out_ref) v(RWL15) v(RWL14) v(VGND15)",
+              "", "* figures", ".control", f"tran 50p {ns(end)}", *margin_measures(first_edge, second_edge, end), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "macro.sp").write_text(macro())
-    (HERE / "low_supply.sp").write_text(low_supply())
+    (HERE / "low_hold.sp").write_text(low_hold())
+    (HERE / "low_read.sp").write_text(low_read())
     (HERE / "critical_read.sp").write_text(critical_read())
+    (HERE / "read_path.sp").write_text(read_path())

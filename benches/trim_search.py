@@ -53,18 +53,21 @@ def logic_level(value, vdd, name):
     raise MeasurementError(f"{name} at {value:.3f} V is no logic level")
 
 
-def bisect(trial, low, high, steps):
+def bisect(trial, low, high, steps, resolution=None):
     """Trip point of a decision by bisection on a bench level.
 
     trial(level) returns (decision, vin): the decision is True when the
     input is above the trip point, and vin is the input that the level set.
     The result is the mean of the two inputs that end closest on either
-    side, with the mean of their levels. Where one side was never seen, we try that end of the bracket,
-    and where it fails too, the other end, to tell a missed bracket from a
-    swapped decision sense.
+    side, with the mean of their levels. With a resolution, we stop before
+    the last step once those two inputs lie within it. Where one side was
+    never seen, we try that end of the bracket, and where it fails too, the
+    other end, to tell a missed bracket from a swapped decision sense.
     """
     if not low < high or steps < 1:
         raise MeasurementError("bisection needs low below high and at least one step")
+    if resolution is not None and not resolution > 0:
+        raise MeasurementError("a resolution must be positive")
     tried = {}
 
     def run(level):
@@ -84,6 +87,9 @@ def bisect(trial, low, high, steps):
             above, above_vin = middle, vin
         else:
             below, below_vin = middle, vin
+        if (resolution is not None and below_vin is not None and above_vin is not None
+                and above_vin - below_vin <= resolution):
+            break
 
     if below_vin is None:
         below = low
@@ -99,29 +105,31 @@ def bisect(trial, low, high, steps):
             if run(low)[0]:
                 raise MeasurementError("decision sense swapped: high at the low end, low at the high end")
             raise MeasurementError(f"trip point above the bracket, over {1e3 * above_vin:.1f} mV")
+    if resolution is not None and above_vin - below_vin > resolution:
+        raise MeasurementError(f"bisection ended {1e3 * (above_vin - below_vin):.2f} mV wide, "
+                               f"over its resolution of {1e3 * resolution:.2f} mV")
     return 0.5 * (below_vin + above_vin), 0.5 * (below + above)
 
 
-def trim_figures(thresholds, final_code):
+def trim_figures(thresholds, zero, final_code):
     """Printed figures in mV from the trip points in volts, by code.
 
-    The step is the mean over the 31 steps. Zero trim lies half a step
-    below code 16, and the trim ranges reach from it to the thresholds at
-    codes 0 and 31. The span is the smaller range.
+    zero is the trip point at zero trim, code 16 with SRCH, which is also
+    the untrimmed offset. The trim ranges reach from it to the thresholds at
+    codes 0 and 31, and the span is the smaller range. The step is the mean
+    over the 31 steps.
     """
-    for code in (0, 16, 31, final_code):
+    for code in (0, 31, final_code):
         if code not in thresholds:
             raise MeasurementError(f"no trip point at code {code}")
     lowest, highest = thresholds[0], thresholds[31]
-    if not highest > lowest:
-        raise MeasurementError("the threshold does not rise with the trim code")
-    step = (highest - lowest) / 31
-    zero = thresholds[16] - 0.5 * step
+    if not lowest < zero < highest:
+        raise MeasurementError("the threshold does not rise with the trim code through zero trim")
     return {
         "offset_trimmed_mv": 1e3 * thresholds[final_code],
-        "offset_untrimmed_mv": 1e3 * thresholds[16],
+        "offset_untrimmed_mv": 1e3 * zero,
         "trim_span_mv": 1e3 * min(highest - zero, zero - lowest),
-        "trim_step_mv": 1e3 * step,
+        "trim_step_mv": 1e3 * (highest - lowest) / 31,
         "trim_range_low_mv": 1e3 * (zero - lowest),
         "trim_range_high_mv": 1e3 * (highest - zero),
         "final_code": final_code,
@@ -144,12 +152,13 @@ class Session:
     Each batch of commands is followed by an echo of a marker, and we read
     up to it, so every answer belongs to its own batch. The first answer
     also holds what ngspice printed while reading the deck. A watchdog ends
-    a process that stops answering.
+    a process that stops answering. Its hour is a safety net only, well past
+    the run limit that signoff sets for a bench.
     """
 
     MARKER = "end_of_command"
 
-    def __init__(self, deck, folder, log, timeout=900):
+    def __init__(self, deck, folder, log, timeout=3600):
         self.log = open(log, "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,

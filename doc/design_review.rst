@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. The table keeps each failing case that was found, how bad it was, what the architecture does about it, and the test or run of this project that now covers it. A second reading of the plan added the case on the REF load, marked R2 below.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. The table keeps each failing case that was found, how bad it was, what the architecture does about it, and the test or run of this project that now covers it. A second reading of the plan added the case on the REF load, marked R2 below. A second round, held on the later stages of the plan after the first cut landed, added cases 9 to 12.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,25 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - blocks the 64-word version
      - REF is a port of sram_column_sense. The load that depends on the row count sits in its own tile, sram_ref_load, placed once per 16 rows, and the column keeps only the amplifier's fixed share.
      - column_64 and its own row kick_mismatch_64 (64 cells on RBL, four tiles on REF), column_read (the capacitance match for 16 rows)
+   * - 9
+     - The trim window. At a step ratio of 2.8 from slow_cold to fast_hot, a worst-seed span of 44 mV and a residual of 5 mV can't both hold, and the search ended one code from the nearest at slow_cold, because the SRCH shift was short of half a step.
+     - fails a locked row
+     - The search unit is one DAC unit of the same size on INT_REF, which is half a step, and SRCH moves the threshold by 0.487 to 0.512 steps at code 16 at every corner. Away from code 16 the shift follows the code (0.39 steps at code 8, 0.58 at code 24), which stays on the pending list. Targets with the column extracted are a worst-seed span of 43 mV and a residual of 5.3 mV, judged with 4 fF of estimated wiring on each integrating node. The untrimmed offset and the centre of the span are taken at code 16 with SRCH on, which is exactly zero trim.
+     - trim_step (own row search_shift at all five corners), column_trim (rows offset_after_trim and trim_span), sense_noise at typical and fast_hot
+   * - 10
+     - CI time. The first cut spent about 270 CPU minutes, and the model, the logic and the faults are still to come. A machine of 2 cores would pass the 120-minute limit of a CI run.
+     - breaks CI
+     - The low-supply figures come from two benches, low_hold and low_read. The whole signoff run holds to 220 CPU minutes with no run over 25. The span and untrimmed bisections of column_trim are coarser than the final-code one.
+     - the CPU sum and wall time of the clean-clone CI run in the README
+   * - 11
+     - A fault in a block that the model takes its parameters from moves the model and the transistors together, and read_access barely moves for a slip in the read path, since SAE fires from the delay chain. A DAC slip is seen only by column_trim, whose rerun is costly.
+     - breaks CI (a planted fault that nothing catches)
+     - Own rows on short decks without mismatch watch what the model takes: the SRCH shift, the trim step at code 15 to 16 at typical, and the read margin at SAE in a read of a 1 and of a 0. Faults aim at these rows.
+     - trim_step (own rows search_shift and trim_step_typical), read_path (own rows read_margin_sae_one and read_margin_sae_zero at slow_cold and fast_hot), the fault entry search_unit_doubled
+   * - 12
+     - A reset pulse shorter than a cycle, inside a search, could leave a stale decision for the first decision after release.
+     - hides a failure (not met)
+     - None. In sram_calibration the release passes two falling-edge flops, so the first decision after release comes from an SAE at code 16 a full cycle later, and a reset after READY clears READY at once and reopens the clock gate.
+     - the logic bench, which releases reset at random phases and in the middle of a search, is not built yet and stands on the pending list
+
+One change to the architecture came after this table, from the 50-seed record of column_trim rather than from a review. The architecture opens SMP and CAL on the same edge in a calibration cycle. The two switches race, and the charge that they leave puts about -0.5 mV on RBL less REF at SAE, with a spread of 0.45 to 0.7 mV over seeds, so the search trimmed each column to that input instead of to zero and ended one code low in a few seeds. sram_control now holds CAL closed all through calibration, so every decision of the search sees RBL and REF shorted. Reads are unchanged, since CAL stays open outside calibration. This change has not been reviewed by anyone outside the design work. It is covered by column_trim and by the record of ``make mismatch``.

@@ -82,3 +82,68 @@ Singular first attempt at the operating point
 ---------------------------------------------
 
 One column_trim seed at fast_hot stopped on "singular matrix" at the floating MID node of an idle cell, whose RA and RD devices are both off. ngspice then found the operating point by gmin stepping, but the bench treats any such line as a failed run. The bench now goes straight to gmin stepping, and all 12 seeds at fast_hot run.
+
+VGND kicked below ground after a read
+-------------------------------------
+
+When RWL falls, the foot's gate overlap pulls the floating VGND of the row just read 65 to 78 mV below ground, so every RA of that row sits at a positive gate-source voltage in hold. The first cut's bitline_leakage started its unselected rows from the DC state and missed this, and with every unselected VGND below ground the leakage at fast_hot was 2.6 times that from the DC state. The row driver now drives a 3 um dummy on VGND from KICK, an inverter on RWL, so the dummy fires only once RWL has fallen and the foot is off, and its channel and overlap charge lift VGND back above ground. bitline_leakage now reads every row once, takes the worse of the DC state and the state 2 ns after RWL falls, and holds all 16 cells of each unselected row on its own VGND.
+
+A foot that saved little in hold
+--------------------------------
+
+The first cut's 16 um foot leaked about as much as its row's stacks fed VGND, so a floating VGND settled at only a few mV at fast_hot and the foot cut the leakage by 1.86 times against a grounded VGND. We tried longer feet and a stacked foot. Lengths of 0.18 to 0.5 um at about the same rise gave cuts of 1.33 down to 1.04, because the minimum-length device has the kit's highest threshold, and two 28 um feet in series gave 1.98, since both devices work as resistors at this VGND. A 14 um foot at minimum length with the KICK dummy gives a cut of 2.13 at fast_hot with 42.7 mV of VGND rise in a read of 16 ones. Away from fast_hot the cut is smaller (1.82 at typical), which matters little since the leakage there is far below the read current.
+
+Late word lines in the leakage bench
+------------------------------------
+
+At the slow_hot crossing the leakage bench showed the read row's VGND at 102 mV in its read window, and at 710 mV with slow devices and fast passives, so the read current came out at 6.1 and 2.3 uA. One kit buffer of the smallest size drove SEL and RPH into 31 row drivers, and RWL rose late. The bench now drives both through the kit's eightfold buffer and prints read_settle_ns, the time from the read row's RWL edge to its read window.
+
+Search shift that follows the code
+----------------------------------
+
+The search unit adds one DAC unit to INT_REF while SRCH is high. That is half of the two-unit difference of a code step, and trim_step measures 0.487 to 0.512 steps at code 16 at all five corners. The unit also adds to the common load of the two integrating nodes, so away from code 16 the shift follows the ratio of the nodes' loads, 0.39 steps at code 8 and 0.58 at code 24 at typical (from a copy of trim_step at those codes). The 12 seeds of column_trim end on codes 13 to 18, where the error stays within 0.04 steps. Moving half a unit from one node to the other would keep the common load, but a lone half device at the minimum width has another threshold and overlap share than the units, and splitting every unit in two doubles the overlap load that never switches. This stays open on the pending list.
+
+Column benches slowed by unused controller outputs
+--------------------------------------------------
+
+column_trim ran the whole start-up controller for one column, and the 75 kit buffers that drive the other 15 columns' codes took about half of its run time. The bench now copies the controller's netlist without those buffers and fails if it does not find exactly 75. trim_step needs no search and leaves the controller out. A column_trim run now takes 35 to 40 CPU seconds, against about 2 minutes.
+
+Step bracket too narrow for the drawn column
+--------------------------------------------
+
+trim_step and column_trim take the trim step as lying between 2.5 and 9 mV when they place their first bisection bracket. With 4 fF of estimated wiring on each integrating node the step at slow_cold fell below 2.5 mV in one sizing, and the bench failed. Both benches now share a bracket of 2 to 11 mV.
+
+Trim window with wiring
+-----------------------
+
+The targets for the drawn column are a worst-seed span of 43 mV and a worst-seed residual of 5.3 mV, with three times the rms noise counted in the residual. We judged them with 4 fF of wiring added on each integrating node in a copy of the netlist (about 40 um of Metal1 and Metal2 at about 0.1 fF/um). With an 8u input pair and units of 0.15u x 0.38u the residual at fast_hot came to 4.02 mV plus three times 429 uV, 5.30 mV. A 10u pair with 0.41u units lowered the noise but left a span of 42.2 mV at slow_cold. A 9u pair with 0.40u units gives a span of 43.4 mV at slow_cold and a residual of 2.46 mV plus three times 410 uV, 3.68 mV, at fast_hot, with the StrongARM 3.1% slower. The residual can reach half the local step, about 3.8 mV with wiring, which would still give about 5.1 mV. The step ratio from slow_cold to fast_hot stayed at 2.5 in all three sizings, so the gain came from the noise and the step's size and not from the spread.
+
+Fragile bisections in the trim benches
+--------------------------------------
+
+Two sizings that we did not keep broke the trim benches rather than the design. With a 12u pair at fast_hot, trim_search stopped on an inversion of 0.8 uV at its 0.1 mV resolution ("the input does not rise with the bench level"). With units of 0.42u or 0.45u, trim_step at slow_cold stopped with a time step too small at VREF, 62 ps after the bench switched the code from 16 to 15 at once. The code change now passes an RC (see the entry on a time step too small at a code change), while the inversion at 0.1 mV is still possible in the bisection.
+
+Search that ends one code low
+-----------------------------
+
+The first 50-seed record of column_trim (``make mismatch``) missed offset_after_trim once in 100 runs, with -6.395 mV at fast_hot sample 32. That seed's offset at zero trim was -0.83 mV, yet the search ended on code 15, and at slow_cold the residuals leaned negative (mean -0.95 mV over 50 seeds), with sample 13 ending a whole step low. The search was right for the input that it saw. In a calibration cycle SMP and CAL opened on the same edge, and the two switches raced, so the charge that they left put about -0.5 mV on RBL less REF at SAE, with a spread of 0.45 to 0.7 mV over seeds. About 15 ps of skew between the two edges in sample 13 moved that input by 0.8 mV. The search trimmed each column to that input instead of to zero. sram_control now holds CAL closed all through calibration, so each decision sees RBL and REF shorted, and column_trim drives CAL the same way. The first cut's find that the search ended one code off at slow_cold without mismatch had the same cause, and that case now ends on code 16.
+
+Misreads from a loose truncation tolerance
+------------------------------------------
+
+To bring the whole-macro decks under 20 CPU minutes we raised trtol and xtrtol from 7 to 10. At fast_hot the macro bench then read 444 of 512 bits, with zeros read as ones in 8 of the 32 reads, mostly reads right after a write of the same word. The same deck at 7 read those words correctly, but took more than 22 CPU minutes at fast_hot. The decks now use 8, which reads all 512 bits at fast_hot in 18.9 CPU minutes. The read of a 0 is the one with the small margin (63 to 87 mV at SAE in read_path), so a coarse time step at the SAE kick is where the solver's error shows first.
+
+Power-up shortcuts in the whole-macro decks
+-------------------------------------------
+
+Two ways of shortening the whole-macro decks failed. The trapezoidal rule with a maximum step of 500 ps or 1 ns stopped with a time step too small at VREF during power-up, so the decks keep 200 ps. A 2 ns supply ramp with reset released at 4 ns never raised READY within 100 ns at typical, and we did not find why, so the decks keep the 5 ns ramp and the release at 12 ns.
+
+Trim step bracket at a crossing
+-------------------------------
+
+trim_step's first bisection assumed the trip point at code 16 within 6 mV of zero input. Code 16 sits half a step above zero trim, and at the crossing of fast devices with slow passives its trip point lay beyond 5.4 mV, so the bench failed there. The bracket is now 12 mV each side, which the bisection still resolves to 0.1 mV in its nine steps.
+
+Time step too small at a code change
+------------------------------------
+
+column_trim and trim_step set the code and SRCH by altering DC levels while the transient is stopped, which makes a step of zero rise time into the kit buffers. In the second 50-seed record, fast_hot sample 38 stopped with a time step too small 50 ps after such a change. Each altered level now reaches its buffer through a 100 ps RC, and the first 38 seeds at fast_hot then ran clean.

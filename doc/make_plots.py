@@ -48,7 +48,7 @@ def trim_offsets(spec):
                 after.append(float(values["offset_trimmed_mv"]))
         if not before:
             sys.exit(f"make_plots: no column_trim figures at {corner} under {spec}")
-        axes.scatter([index - 0.12] * len(before), before, s=10, color="tab:gray", label="code 16" if index == 0 else None)
+        axes.scatter([index - 0.12] * len(before), before, s=10, color="tab:gray", label="zero trim" if index == 0 else None)
         axes.scatter([index + 0.12] * len(after), after, s=10, color="tab:blue", label="after search" if index == 0 else None)
     for limit in (-6, 6):
         axes.axhline(limit, color="tab:red", lw=0.8, ls="--")

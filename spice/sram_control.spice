@@ -32,7 +32,6 @@ XFD0 DR0 DR0_N CK D0 VDD VDD VSS sg13g2_dfrbp_1
 XREAD READ CEQ WEQ_N VDD VSS sg13g2_and2_1
 XWRITE WRITE CEQ WEQ VDD VSS sg13g2_and2_1
 XCALB CALB CAL_EN VDD VSS sg13g2_buf_2
-XCALN CALN CALB VDD VSS sg13g2_inv_1
 XMODE MODE READ CALB VDD VSS sg13g2_or2_1
 
 * Word-line phases start two delay cells after the edge, so that the flops and the
@@ -56,10 +55,12 @@ XPA PA CK READ VDD VSS sg13g2_and2_1
 XPRE PRE_I PA RPH_I CALB VDD VSS sg13g2_or3_1
 XPREB PRE_B PRE_I VDD VSS sg13g2_buf_8
 
-* sample and calibration switches, closed in the low phase
+* sample switch, closed in the low phase
 XSMP SMP_I CK MODE VDD VSS sg13g2_nand2_1
 XSMPB SMP SMP_I VDD VSS sg13g2_buf_4
-XCAL CAL_I CK CALN VDD VSS sg13g2_nor2_1
-XCALBF CAL CAL_I VDD VSS sg13g2_buf_4
+* CAL stays closed all through calibration, so that each decision sees RBL and REF
+* shorted. Opened on the edge with SMP, the two switches race, and the charge left
+* moved the search's input by about 1 mV from seed to seed.
+XCALBF CAL CALB VDD VSS sg13g2_buf_4
 XSRCH SRCH CALB VDD VSS sg13g2_buf_2
 .ends sram_control

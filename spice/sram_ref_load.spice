@@ -19,8 +19,8 @@ XRA12 REF VSS MID VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XRA13 REF VSS MID VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XRA14 REF VSS MID VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XRA15 REF VSS MID VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
-* off twin of the row foot, so REF leaks through two off devices as RBL does
-XFOOT MID VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* off twin of the row foot, a sixteenth of its width, so REF leaks through two off devices as RBL does
+XFOOT MID VSS VSS VSS sg13_lv_nmos w=0.875u l=0.13u ng=1
 * RBL wire of 16 cell heights, 10 fF in MIM and an inverted NMOS gate. The RBL
 * wire does not move with the corners, while MIM follows the passives (+-10%)
 * and the gate oxide follows the process the other way (-+4%), so we split

@@ -92,7 +92,7 @@ def test_write_that_never_flips_fails(tmp_path):
     folder = make_case("steps", tmp_path)
 
     def stay_zero(time, fields):
-        if time > 12.1e-9:
+        if time > 7.1e-9:
             fields[4], fields[5] = "0.0000000e+00", "1.0000000e+00"
 
     rewrite_write_driver(folder, stay_zero)
@@ -104,12 +104,28 @@ def test_write_that_does_not_hold_fails(tmp_path):
     folder = make_case("steps", tmp_path)
 
     def fall_back(time, fields):
-        if 6e-9 < time < 9e-9:
+        if 6e-9 < time < 6.9e-9:
             fields[4], fields[5] = "1.0000000e+00", "0.0000000e+00"
 
     rewrite_write_driver(folder, fall_back)
     with pytest.raises(butterfly.MeasurementError, match="did not hold"):
         cell_margin.write_time(str(folder), 1.0)
+
+
+def test_flip_on_the_fast_part_of_a_ramp_fails(tmp_path):
+    folder = tmp_path / "early"
+    folder.mkdir()
+    # A cell that flips with BL still above half the supply has no trip on the slow slope
+    make_cell_margin_cases.write_ramp_table(str(folder), (0.7, 0.25))
+    with pytest.raises(butterfly.MeasurementError, match="fast top half"):
+        cell_margin.write_margin(str(folder), 1.0)
+
+
+def test_ramp_sources_follow_the_bench():
+    deck = cell_margin.DECK.format(header="h", netlist="n", kit_cells="", **cell_margin.ramp_values())
+    assert "VBL bl 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 10n {vdd/2} 60n 0 65n 0 65.1n {vdd})" in deck
+    assert "dc vq 0 $supply 5m" in deck
+    assert "tran 20p 135n 0 50p" in deck
 
 
 def test_kit_cells_takes_only_missing_cells(tmp_path):

@@ -68,3 +68,113 @@ def test_words_are_unique_and_columns_see_both_values():
     assert len(set(words)) == make_benches.WORDS
     for bit in range(make_benches.BITS):
         assert {word >> bit & 1 for word in words} == {0, 1}
+
+
+# read path margins
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "read_path")
+
+
+def run_margins(tmp_path, change=None):
+    """margin_measures on the synthetic waveforms of tests/cases/read_path; returns ngspice's output."""
+    with open(os.path.join(CASES, "waves.sp")) as handle:
+        waves = handle.read()
+    if change:
+        old, new = change
+        assert old in waves
+        waves = waves.replace(old, new)
+    deck = "\n".join(["margin measure check", waves, ".control", "tran 10p 19.5n",
+                      *make_benches.margin_measures(5e-9, 15e-9, 19.5e-9), ".endc", ".end"]) + "\n"
+    path = tmp_path / "margins.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    assert found, output
+    return float(found[-1])
+
+
+def test_margins_are_the_least_inside_each_window(tmp_path):
+    output = run_margins(tmp_path)
+    assert figure(output, "sae_margin_one_mv") == pytest.approx(250.0, abs=0.5)
+    assert figure(output, "sae_margin_zero_mv") == pytest.approx(90.0, abs=0.5)
+    assert figure(output, "sae_edge_one_mv") == pytest.approx(280.0, abs=0.5)
+    assert figure(output, "sae_edge_zero_mv") == pytest.approx(160.0, abs=0.5)
+    assert figure(output, "decision_one_ps") == pytest.approx(250.0, abs=2.0)
+    assert figure(output, "decision_zero_ps") == pytest.approx(250.0, abs=2.0)
+
+
+def test_margin_keeps_its_sign(tmp_path):
+    # RBL under REF in the read of a 0 gives a negative margin, not its magnitude
+    output = run_margins(tmp_path, ("17.2n 0.99 ", "17.2n 0.88 "))
+    assert figure(output, "sae_margin_zero_mv") == pytest.approx(-20.0, abs=0.5)
+
+
+def test_dip_inside_the_window_counts(tmp_path):
+    # The dip at 6.5 ns moved to 7.15 ns, between the edge and the split
+    output = run_margins(tmp_path, ("6.4n 0.6 6.5n 0.8 6.6n 0.6 7.05n 0.62 7.2n 0.65", "7.05n 0.62 7.15n 0.8 7.2n 0.65"))
+    assert figure(output, "sae_margin_one_mv") == pytest.approx(100.0, abs=0.5)
+
+
+def test_later_split_widens_the_window(tmp_path):
+    # Outputs that split at 17.45 ns take in the 20 mV dip at 17.4 ns
+    output = run_margins(tmp_path, ("VOUT_REF out_ref 0 pwl(0 1.2 17.1n 1.2 17.5n 0)", "VOUT_REF out_ref 0 pwl(0 1.2 17.4n 1.2 17.5n 0)"))
+    assert figure(output, "sae_margin_zero_mv") == pytest.approx(20.0, abs=0.5)
+
+
+@pytest.mark.parametrize("change", [
+    ("VOUT_REF out_ref 0 pwl(0 1.2 17.1n 1.2 17.5n 0)", "VOUT_REF out_ref 0 1.2"),
+    ("10n 1.2 10.1n 0 17n 0 17.1n 1.2)", "10n 1.2 10.1n 0)"),
+], ids=["outputs_never_split", "no_second_sae"])
+def test_missing_decision_does_not_measure(tmp_path, change):
+    output = run_margins(tmp_path, change)
+    assert "failed" in output.lower()
+    assert not re.findall(r"^sae_margin_zero_mv\s*=\s*[-0-9.]", output, re.M)
+
+
+# generated decks
+
+def test_first_access_follows_ready():
+    # Release at 32 ns: syncs at 35 and 45 ns, five decisions to READY at 95 ns, first edge 100 ns
+    assert make_benches.first_access_cycle(32e-9) == 10
+    assert make_benches.first_access_cycle(12e-9) == 8
+    with pytest.raises(ValueError):
+        make_benches.first_access_cycle(17e-9)
+
+
+def test_cells_start_at_the_complement():
+    starts = make_benches.cell_starts(make_benches.unwritten)
+    for row in range(make_benches.WORDS):
+        for column in range(make_benches.BITS):
+            node = "qb" if make_benches.word(row) >> column & 1 else "q"
+            assert f".ic v(xdut.xcore.xarr.xc{row}_{column}.{node})=0.3" in starts
+
+
+def test_low_read_counts_no_bit_without_ready():
+    deck = make_benches.low_read()
+    total = next(line for line in deck.splitlines() if line.startswith(".meas tran bits_correct_0v95"))
+    assert "(ready_at_first_access > 0.475) * (lok0 + " in total
+    assert total.count("lok") == make_benches.WORDS
+    assert ".meas tran ready_at_first_access find v(READY) at=80.0000n" in deck
+    assert "VDD VDD 0 pwl(0.0000n {0} 5.0000n {0.95})" in deck
+
+
+def test_low_hold_holds_at_0v8():
+    deck = make_benches.low_hold()
+    assert "175.0000n {0.8} 199.0000n {0.8} 203.0000n {vdd}" in deck
+    assert deck.count(".meas tran hok") == make_benches.WORDS
+    # the first read takes the edge at 210 ns, 7 ns after the supply is back, and samples Q at 219 ns
+    assert "at=219.0000n" in deck
+
+
+def test_read_path_holds_one_column():
+    deck = make_benches.read_path()
+    cells = [line for line in deck.splitlines() if line.startswith("XC") and line.endswith("sram_bitcell")]
+    assert len(cells) == make_benches.WORDS
+    assert all(" RBL VGND" in line for line in cells)
+    assert sum(line.startswith("XR15_") for line in deck.splitlines()) == make_benches.BITS - 1
+    assert "CQ Q 0 20f" in deck
+    assert " SAE VDD 0 sram_control" in deck

@@ -72,20 +72,21 @@ def test_input_falling_with_level_fails():
 
 
 def linear_thresholds(offset, step_low, step_high):
-    """Trip points of a DAC whose lower and upper halves step differently."""
+    """Trip points of a DAC whose lower and upper halves step differently, and zero trim."""
     thresholds = {}
     for code in range(32):
         if code >= 16:
             thresholds[code] = offset + step_high * (code - 15.5)
         else:
             thresholds[code] = offset + step_low * (code - 15.5)
-    return thresholds
+    return thresholds, offset
 
 
 def test_figures_known_answer():
-    figures = trim_search.trim_figures(linear_thresholds(2e-3, 4e-3, 4e-3), 15)
+    thresholds, zero = linear_thresholds(2e-3, 4e-3, 4e-3)
+    figures = trim_search.trim_figures(thresholds, zero, 15)
     assert figures["offset_trimmed_mv"] == pytest.approx(0.0)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(4.0)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(2.0)
     assert figures["trim_step_mv"] == pytest.approx(4.0)
     assert figures["trim_span_mv"] == pytest.approx(62.0)
     assert figures["final_code"] == 15
@@ -94,24 +95,58 @@ def test_figures_known_answer():
 @pytest.mark.parametrize("step_low, step_high, smaller", [(3e-3, 5e-3, "trim_range_low_mv"),
                                                            (5e-3, 3e-3, "trim_range_high_mv")])
 def test_span_is_the_smaller_range(step_low, step_high, smaller):
-    figures = trim_search.trim_figures(linear_thresholds(-1e-3, step_low, step_high), 16)
+    thresholds, zero = linear_thresholds(-1e-3, step_low, step_high)
+    figures = trim_search.trim_figures(thresholds, zero, 16)
     larger = {"trim_range_low_mv", "trim_range_high_mv"} - {smaller}
     assert figures["trim_span_mv"] == pytest.approx(figures[smaller])
     assert figures[smaller] < figures[larger.pop()]
     assert figures["trim_step_mv"] == pytest.approx(1e3 * (15.5 * step_low + 15.5 * step_high) / 31)
 
 
+def test_span_is_taken_from_zero_trim():
+    thresholds, zero = linear_thresholds(0.0, 4e-3, 4e-3)
+    figures = trim_search.trim_figures(thresholds, zero + 2e-3, 16)
+    assert figures["trim_range_low_mv"] == pytest.approx(64.0)
+    assert figures["trim_range_high_mv"] == pytest.approx(60.0)
+    assert figures["trim_span_mv"] == pytest.approx(60.0)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(2.0)
+
+
 def test_figures_need_a_rising_threshold():
-    thresholds = linear_thresholds(0.0, -4e-3, -4e-3)
+    thresholds, zero = linear_thresholds(0.0, -4e-3, -4e-3)
     with pytest.raises(MeasurementError, match="does not rise"):
-        trim_search.trim_figures(thresholds, 16)
+        trim_search.trim_figures(thresholds, zero, 16)
+
+
+def test_zero_trim_outside_the_range_fails():
+    thresholds, _ = linear_thresholds(0.0, 4e-3, 4e-3)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        trim_search.trim_figures(thresholds, 0.07, 16)
 
 
 def test_figures_need_every_code():
-    thresholds = linear_thresholds(0.0, 4e-3, 4e-3)
+    thresholds, zero = linear_thresholds(0.0, 4e-3, 4e-3)
     del thresholds[31]
     with pytest.raises(MeasurementError, match="code 31"):
-        trim_search.trim_figures(thresholds, 16)
+        trim_search.trim_figures(thresholds, zero, 16)
+
+
+def test_resolution_ends_the_bisection_early():
+    trial = comparator(1.3e-3)
+    found, _ = trim_search.bisect(trial, -0.16, 0.16, 9, resolution=0.5e-3)
+    assert abs(found - 1.3e-3) <= 0.25e-3
+    # 0.32 V of bracket at 77 mV a volt needs 6 halvings to reach 0.5 mV
+    assert len(trial.calls) == 6
+
+
+def test_resolution_not_reached_fails():
+    with pytest.raises(MeasurementError, match="over its resolution"):
+        trim_search.bisect(comparator(1.3e-3), -1.5, 1.5, 5, resolution=0.5e-3)
+
+
+def test_resolution_must_be_positive():
+    with pytest.raises(MeasurementError, match="positive"):
+        trim_search.bisect(comparator(0.0), -1.0, 1.0, 9, resolution=0.0)
 
 
 def test_code_bits_are_msb_first():

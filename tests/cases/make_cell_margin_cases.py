@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches"))
+from cell_margin import BL_RAMP, BLB_RAMP, RAMP_STOP  # noqa: E402
+
 VDD = 1.0
 NS = 1e-9
 
@@ -27,14 +30,19 @@ CASES = {
 
 # sample grids
 SWEEP = np.linspace(0.0, VDD, 501)
-WRITE_TIME = np.linspace(0.0, 230 * NS, 461)
-DRIVER_TIME = np.linspace(0.0, 20 * NS, 1001)
+WRITE_TIME = np.linspace(0.0, RAMP_STOP * NS, 2 * RAMP_STOP + 1)
+DRIVER_TIME = np.linspace(0.0, 11.5 * NS, 576)
 
 # sources of benches/cell_margin.py, times in ns
 WWL = [(0, 0), (2, 0), (2.1, VDD)]
-BL = [(0, VDD), (5, VDD), (105, 0), (110, 0), (110.1, VDD)]
-BLB = [(0, VDD), (115, VDD), (215, 0), (220, 0), (220.1, VDD)]
-WPH = [(0, 0), (2, 0), (2.1, VDD), (5, VDD), (5.1, 0), (12, 0), (12.1, VDD), (15, VDD), (15.1, 0)]
+def ramp(times):
+    start, slow, end, hold, back = times
+    return [(0, VDD), (start, VDD), (slow, VDD / 2), (end, 0), (hold, 0), (back, VDD)]
+
+
+BL = ramp(BL_RAMP)
+BLB = ramp(BLB_RAMP)
+WPH = [(0, 0), (2, 0), (2.1, VDD), (5, VDD), (5.1, 0), (7, 0), (7.1, VDD), (10, VDD), (10.1, 0)]
 DRIVER_BL = [(0, VDD), (2, VDD), (2.1, 0), (5, 0), (5.1, VDD)]
 
 
@@ -74,8 +82,8 @@ def write_ramp_table(folder, trips):
     # Q settles on the sample where the ramping bitline reaches the trip level
     zero_trip, one_trip = trips
     sample = (WRITE_TIME[1] - WRITE_TIME[0]) / NS
-    fall = 5 + (VDD - zero_trip) / VDD * 100
-    rise = 115 + (VDD - one_trip) / VDD * 100
+    fall, rise = (np.interp(trip, [0, VDD / 2, VDD], [times[2], times[1], times[0]])
+                  for trip, times in ((zero_trip, BL_RAMP), (one_trip, BLB_RAMP)))
     q = pwl(WRITE_TIME, [(0, VDD), (fall - sample, VDD), (fall, 0), (rise - sample, 0), (rise, VDD)])
     write_table(os.path.join(folder, "write.txt"), {
         "time": WRITE_TIME,
@@ -88,8 +96,8 @@ def write_ramp_table(folder, trips):
 
 
 def write_driver_table(folder, delays):
-    # Q swings in 0.1 ns centred on the WPH edge, 2.05 and 12.05 ns, plus the delay
-    fall, rise = (edge + delay / NS for edge, delay in zip((2.05, 12.05), delays))
+    # Q swings in 0.1 ns centred on the WPH edge, 2.05 and 7.05 ns, plus the delay
+    fall, rise = (edge + delay / NS for edge, delay in zip((2.05, 7.05), delays))
     q = pwl(DRIVER_TIME, [(0, VDD), (fall - 0.05, VDD), (fall + 0.05, 0),
                           (rise - 0.05, 0), (rise + 0.05, VDD)])
     wph = pwl(DRIVER_TIME, WPH)

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Trim step at code 15 to 16 and the threshold shift of SRCH, without mismatch."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import column_trim  # noqa: E402
+import trim_search  # noqa: E402
+from kit_cells import KitCellError  # noqa: E402
+from trim_search import MeasurementError  # noqa: E402
+
+# Trials start after the read in cycle 0 and one calibration cycle.
+FIRST_CYCLE = 2
+# Code 16 lies within ZERO_MV of zero input, and the step within STEP_MV. Code 16
+# sits half a step above zero trim, and with fast devices and slow passives its trip
+# point lay beyond 5.4 mV. The thresholds resolve RESOLUTION_MV, and the SRCH
+# shift a thirty-second of a step inside a bracket from -0.25 to 1.25 steps.
+ZERO_MV = 12.0
+STEP_MV = column_trim.STEP_MV
+RESOLUTION_MV = 0.1
+SHIFT_BRACKET = (-0.25, 1.25)
+SHIFT_RESOLUTION = 1 / 32
+MAX_STEPS = 9
+TRIALS = 3 * (MAX_STEPS + 2)
+
+
+def step_figures(upper, lower, searched):
+    """Figures in mV and steps from the trip points in volts.
+
+    upper and lower are the thresholds at codes 16 and 15, and searched the
+    one at code 16 with SRCH, which sits half a step below code 16 when the
+    search unit is right.
+    """
+    step = upper - lower
+    if not step > 0:
+        raise MeasurementError("the threshold does not rise from code 15 to 16")
+    return {
+        "step_15_16_mv": 1e3 * step,
+        "search_shift_steps": (upper - searched) / step,
+        "threshold_16_mv": 1e3 * upper,
+    }
+
+
+def measure(column):
+    """Trip points at codes 16 and 15 with SRCH low, then code 16 with SRCH high."""
+    column.set_code(16)
+    column.start()
+    resolution = 1e-3 * RESOLUTION_MV
+    # no trip is known yet, so the first bracket takes the nominal gain
+    level = 1e-3 * ZERO_MV / column_trim.NOMINAL_GAIN
+    upper = column.threshold(-level, level, MAX_STEPS, resolution)
+    least, most = STEP_MV
+    column.set_code(15)
+    lower = column.threshold(*column_trim.bracket(column, upper, -most, -least), MAX_STEPS, resolution)
+    step_mv = 1e3 * (upper[0] - lower[0])
+    if not step_mv > 0:
+        raise MeasurementError("the threshold does not rise from code 15 to 16")
+    column.set_code(16, search=True)
+    low, high = (-shift * step_mv for shift in reversed(SHIFT_BRACKET))
+    searched = column.threshold(*column_trim.bracket(column, upper, low, high), MAX_STEPS,
+                                1e-3 * SHIFT_RESOLUTION * step_mv)
+    return step_figures(upper[0], lower[0], searched[0])
+
+
+def main():
+    session = None
+    try:
+        # The bench sets every code itself, so the controller stays out, which
+        # cuts the run time to a third.
+        session, vdd = column_trim.open_session("trim_step", controller=False)
+        figures = measure(column_trim.Column(session, vdd, FIRST_CYCLE, TRIALS))
+    except (OSError, MeasurementError, KitCellError) as error:
+        print(f"trim_step: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        if session is not None:
+            session.close()
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
