@@ -73,13 +73,13 @@ Corner                     step 15-16 (mV)  SRCH shift (steps)
 ========================== ================ ================
 slow_hot                   4.85             0.487
 fast_cold_low              5.62             0.489
-fast_hot_low               no figure        no figure
+fast_hot_low               6.62             0.489
 slow_cold_fast_passives    3.51             0.487
 fast_hot_slow_passives     8.97             0.489
 limit                                       0.45 to 0.55
 ========================== ================ ================
 
-At fast_hot_low the bench stopped with a time step too small at VREF, 70 ps after it resumed its stopped transient for a trial. That case is on the pending list as a miss of the bench. In the first run of the crossings the same bench failed at fast_hot_slow_passives instead, because its first bracket assumed the trip point at code 16 within 6 mV of zero, and the bracket is now 12 mV.
+Earlier runs of the crossings broke this bench twice. At fast_hot_slow_passives its first bracket assumed the trip point at code 16 within 6 mV of zero, and the bracket is now 12 mV. At fast_hot_low a resumed transient stopped with a time step too small, which a 1 TOhm shunt on every node cured (doc/failures.rst). signoff sim exits with status 1 on this bench at the crossings because it also judges the own row trim_step_typical, which holds at typical alone.
 
 The whole read path (BENCH critical_read, about 4.5 to 5 minutes of CPU a run):
 

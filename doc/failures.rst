@@ -121,7 +121,7 @@ The targets for the drawn column are a worst-seed span of 43 mV and a worst-seed
 Fragile bisections in the trim benches
 --------------------------------------
 
-Two sizings that we did not keep broke the trim benches rather than the design. With a 12u pair at fast_hot, trim_search stopped on an inversion of 0.8 uV at its 0.1 mV resolution ("the input does not rise with the bench level"). With units of 0.42u or 0.45u, trim_step at slow_cold stopped with a time step too small at VREF, 62 ps after the bench switched the code from 16 to 15 at once. The code change now passes an RC (see the entry on a time step too small at a code change), while the inversion at 0.1 mV is still possible in the bisection.
+Two sizings that we did not keep broke the trim benches rather than the design. With a 12u pair at fast_hot, trim_search stopped on an inversion of 0.8 uV at its 0.1 mV resolution ("the input does not rise with the bench level"). With units of 0.42u or 0.45u, trim_step at slow_cold stopped with a time step too small at VREF, 62 ps after the bench switched the code from 16 to 15 at once. The resume is now cured (see the entry on a time step too small after a resume), while the inversion at 0.1 mV is still possible in the bisection.
 
 Search that ends one code low
 -----------------------------
@@ -143,7 +143,7 @@ Trim step bracket at a crossing
 
 trim_step's first bisection assumed the trip point at code 16 within 6 mV of zero input. Code 16 sits half a step above zero trim, and at the crossing of fast devices with slow passives its trip point lay beyond 5.4 mV, so the bench failed there. The bracket is now 12 mV each side, which the bisection still resolves to 0.1 mV in its nine steps.
 
-Time step too small at a code change
-------------------------------------
+Time step too small after a resume
+----------------------------------
 
-column_trim and trim_step set the code and SRCH by altering DC levels while the transient is stopped, which makes a step of zero rise time into the kit buffers. In the second 50-seed record, fast_hot sample 38 stopped with a time step too small 50 ps after such a change. Each altered level now reaches its buffer through a 100 ps RC, and the first 38 seeds at fast_hot then ran clean.
+column_trim and trim_step stop their one transient in the low phase before each trial, alter the code, SRCH and the bench step, and resume. Now and then a resumed transient stopped with a time step too small about 70 ps later, with nothing switching in the circuit. It ended fast_hot sample 38 of the second 50-seed record, trim_step at the fast_hot_low crossing, and sf_cold sample 11 in a CI run. We first passed each altered level through a 100 ps RC into its kit buffer, which cured sample 38 but not the other two. A shunt of 1 TOhm from every node to ground (rshunt) cured both, and the figures that we compared before and after (sf_cold sample 10 of column_trim, trim_step at fast_hot_slow_passives) stayed the same to the last printed digit. The shunt leaks 1 pA, about 0.2 uV on RBL over a trial.

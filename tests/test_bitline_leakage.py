@@ -1,9 +1,12 @@
 """Measures of benches/bitline_leakage.sp, run on a stand-in with known currents and voltages."""
 import os
 import re
-import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_case import figure, run_deck  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 BENCH = os.path.join(ROOT, "benches", "bitline_leakage.sp")
@@ -28,16 +31,7 @@ def run(tmp_path, drop=None, **changes):
     waves = [line for line in open(WAVES).read().splitlines() if not (drop and line.startswith(drop))]
     deck = "\n".join(["bitline_leakage measure check", ".param vdd=1.32", *params,
                       *waves, *measures(), ".end"]) + "\n"
-    path = tmp_path / "leakage.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", output, re.M)
-    assert found, output
-    return float(found[-1])
+    return run_deck(tmp_path, "leakage.sp", deck)
 
 
 def test_known_figures(tmp_path):

@@ -9,6 +9,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import make_benches  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_case import figure, run_deck  # noqa: E402
+
 
 def run_access(tmp_path, fall_at, rise_at, falls=True):
     """Known Q15 edges after the clock edges at 20 ns and 30 ns; returns ngspice's output."""
@@ -85,16 +88,7 @@ def run_margins(tmp_path, change=None):
         waves = waves.replace(old, new)
     deck = "\n".join(["margin measure check", waves, ".control", "tran 10p 19.5n",
                       *make_benches.margin_measures(5e-9, 15e-9, 19.5e-9), ".endc", ".end"]) + "\n"
-    path = tmp_path / "margins.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
-    assert found, output
-    return float(found[-1])
+    return run_deck(tmp_path, "margins.sp", deck)
 
 
 def test_margins_are_the_least_inside_each_window(tmp_path):

@@ -29,35 +29,51 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. Unless a row says otherwise, it was made by `signoff run signoff/sram16x16.toml` in the CI run of this revision on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's.
+Every figure below comes from the schematic with estimated wire loads, since no block is drawn yet. Unless a row says otherwise, it was made by `signoff run signoff/sram16x16.toml` in the CI run of commit @CICOMMIT@ on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| function_typical | 512 bits | 512 | typical |
-| function_corners | 512 bits | 512 at each corner | typical, slow_cold, fast_hot |
-| calibration_cycles | at most 40 | 7 at each corner | typical, slow_cold, fast_hot |
-| supply_power | at most 1.0 mW | 0.365 mW | typical (0.281 at slow_cold, 0.490 at fast_hot) |
-| read_access | at most 4.0 ns | 3.40 ns | slow_cold (2.52 ns at typical, from `signoff sim signoff/sram16x16.toml critical_read --corner typical --samples 0`) |
-| offset_after_trim | within 6 mV | worst -4.79 mV | fast_hot, seed 6 |
-| offset_untrimmed (reported) | none | mean 2.4 mV, sigma 6.5 mV | typical |
-| trim_span | at least 40 mV | least 42.2 mV | slow_cold, seed 4 |
-| trim step (budget 2.9 to 8 mV) | none | 2.91 to 8.17 mV | slow_cold to fast_hot |
-| input_noise (reported, an estimate from .noise) | none | 357 uV rms | typical |
-| hold_margin | at least 120 mV | worst 376 mV | fast_hot at 1.08 V |
-| read_margin | at least 120 mV | worst 376 mV | fast_hot at 1.08 V |
-| read_equals_hold | within 2 mV | 0.0 mV | every corner |
-| read_leakage_ratio | at least 20 | 4271 | fast_hot |
-| write_margin (own) | at least 100 mV | worst 186 mV | sf_cold at 1.08 V |
-| write_time (own) | at most 1.0 ns | worst 0.40 ns | slow_cold at 1.08 V |
-| kick_mismatch_64 (own) | at most 3 mV | worst 0.39 mV | fast_hot |
-| hold_at_0v8 (stretch) | 256 bits | 256 | typical, held at 0.8 V |
-| read_at_0v95 (stretch) | 256 bits | 256 | typical, calibrated, written and read at 0.95 V |
+| Row | Limit | Figure | Margin | Where |
+|---|---|---|---|---|
+| function_typical | 512 bits | 512 | met | typical |
+| function_corners | 512 bits | 512 at each corner | met | typical, slow_cold, fast_hot |
+| calibration_cycles | at most 40 | 7 at each corner | 33 cycles | typical, slow_cold, fast_hot |
+| supply_power | at most 1.0 mW | 0.375 mW | 0.625 mW | typical |
+| read_access | at most 4.0 ns | 3.41 ns | 0.59 ns | slow_cold |
+| offset_after_trim | within 6 mV | @RESID@ | @RESIDM@ | @RESIDW@ |
+| offset_untrimmed (reported) | none | @UNTR@ | | @UNTRW@ |
+| trim_span | at least 40 mV | least @SPAN@ mV | @SPANM@ mV | @SPANW@ |
+| input_noise (reported, an estimate from .noise) | none | 334 uV rms | | typical |
+| hold_margin | at least 120 mV | worst 376 mV | 256 mV | fast_hot at 1.08 V |
+| read_margin | at least 120 mV | worst 376 mV | 256 mV | fast_hot at 1.08 V |
+| read_equals_hold | within 2 mV | 0.001 mV | 2.0 mV | every corner |
+| read_leakage_ratio | at least 20 | 7932 | 7912 | fast_hot |
+| write_margin (own) | at least 100 mV | worst 187 mV | 87 mV | sf_cold at 1.08 V |
+| write_time (own) | at most 1.0 ns | worst 0.41 ns | 0.59 ns | slow_cold at 1.08 V |
+| kick_mismatch_64 (own) | at most 3 mV | worst 0.36 mV | 2.64 mV | fast_hot |
+| search_shift (own) | 0.45 to 0.55 steps | 0.487 to 0.513 | 0.037 steps | all five corners |
+| trim_step_typical (own) | 4.8 to 8.0 mV | 6.40 mV | 1.60 mV | typical |
+| input_noise_fast_hot (own, reported) | none | 430 uV rms | | fast_hot |
+| foot_leakage_cut (own) | at least 2 | 2.13 | 0.13 | fast_hot |
+| foot_vgnd_rise (own) | at most 50 mV | 42.7 mV | 7.3 mV | fast_hot |
+| read_margin_sae_one (own) | at least 14 mV | 643 mV | 629 mV | slow_cold (742 mV at fast_hot) |
+| read_margin_sae_zero (own) | at least 14 mV | 63.3 mV | 49.3 mV | slow_cold (87.3 mV at fast_hot) |
+| hold_at_0v8 (stretch) | 256 bits | 256 | met | typical, held at 0.8 V |
+| read_at_0v95 (stretch) | 256 bits | 256 | met | typical, calibrated, written and read at 0.95 V |
 
-The trim step spreads from 2.91 mV at slow_cold to 8.17 mV at fast_hot, so it ends just over its 8 mV budget at fast_hot and just inside its 2.9 mV floor at slow_cold. No locked row bounds the step, but trim_span at slow_cold (42.2 mV against 40) follows it. At slow_cold the DAC units lose part of their inversion charge as the integrating nodes fall, which shrinks the step. A DAC whose capacitance does not depend on the node voltage would narrow the spread.
+The planted fault search_unit_doubled, a search unit drawn at a whole step, moves search_shift out of its limits, and signoff's faults check catches it.
+
+### Trim window
+
+The trim DAC moves MOS-capacitor units of 0.15u x 0.40u between the StrongARM's two integrating nodes, and SRCH adds one unit to INT_REF during the search, which is half a step. The step from code 15 to 16 without mismatch runs from 3.59 mV at slow_cold to 8.96 mV at fast_hot. The drawn column will add wiring capacitance to the integrating nodes and shrink every step, so we judged the design targets with 4 fF of estimated wiring on each node in a copy of the netlist. There the worst of 12 seeds gave a span of 43.4 mV at slow_cold against the target of 43, and a residual of 2.46 mV at fast_hot, which with three times the noise (410 uV rms with the wiring) makes 3.68 mV against the target of 5.3. doc/failures.rst keeps the three sizings that we tried.
+
+The search holds CAL closed all through calibration, so every decision sees RBL and REF shorted. When SMP and CAL opened on one edge, the race between them left about half a millivolt on the input that varied from seed to seed, and the search ended one code low in a few seeds. `make mismatch` runs column_trim at 50 seeds at slow_cold and fast_hot. Its record, doc/records/column_trim_50_seeds.txt, gives offsets after trim from -2.14 to 2.50 mV at slow_cold and from -4.86 to 4.74 mV at fast_hot, and a least span of 49.8 mV.
+
+The leakage of a row's read stacks flows through its foot, which is off in hold. A dummy driven after RWL falls lifts the floating VGND of a row just read back above ground, and the foot then cuts the summed leakage at fast_hot by 2.13 times against a grounded VGND, in the worse of the DC state and the state a read leaves. Elsewhere the cut is smaller (1.82 at typical), where the leakage is far below the read current anyway.
 
 ![Hold butterflies](doc/hold_butterfly.png) ![Offsets before and after trim](doc/trim_offsets.png)
 
-The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at code 16 and after the start-up search, at every corner. `make plots` draws both with doc/make_plots.py from the folder of a whole signoff run, here the CI run of this revision.
+The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at zero trim and after the start-up search, at every corner. `make plots` draws both with doc/make_plots.py from the folder of a whole signoff run, here the CI run named above.
+
+Crossings of the specification's ranges (slow and hot, fast at 1.08 V, passives against transistors) run outside CI with `make crossings`, and doc/crossings.rst gives their figures. The closest case there is the read access at slow_hot, 3.91 ns against 4 ns.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list.
 
@@ -67,25 +83,31 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 |---|---|
 | `make` | Builds the netlists, benches and logic, then runs the macro bench at typical and prints its figures |
 | `make test` | CI: builds everything from source, runs our own tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make mismatch` | column_trim at 50 seeds at slow_cold and fast_hot, about 20 minutes on 8 cores, written to doc/records/column_trim_50_seeds.txt |
+| `make crossings` | Each block's shortest bench at the crossing corners of crossings/sram16x16_crossings.toml, written to doc/records/crossings.txt |
+| `make plots` | Draws the two plots from a finished signoff run (needs matplotlib) |
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone .ci/run took 68 minutes on 8 cores, about 4.5 CPU hours, with low_supply as the longest pole since signoff starts it last.
+`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit @CICOMMIT@, .ci/run took @CIWALL@ minutes on 8 cores, and `signoff run` took @CPU@ CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220.
 
 Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, GNU make and Python 3 with NumPy and pytest. The kit is found through PDK_ROOT.
 
 ## Run times
 
-Each ngspice run takes one thread. The figures below are the analysis times that ngspice reported in the CI run of this revision.
+Each ngspice run takes one thread. The figures below are the analysis times that ngspice reported in the CI run of commit @CICOMMIT@, with 8 runs at once on 8 cores. Run alone, the macro deck takes 18.9 to 21.1 CPU minutes, and low_hold and low_read 11 to 13.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| macro | 30 to 33 minutes | 3 |
-| low_supply | 41 minutes | 1 |
-| critical_read | 6.5 minutes | 1 |
-| column_trim | about 2 minutes | 60 |
-| cell_margin | about 10 seconds | 120 |
-| bitline_leakage, sense_noise, column_64 | under 1 minute | 5 |
+| macro | @MACRO@ minutes | 3 |
+| low_hold | @LOWHOLD@ minutes | 1 |
+| low_read | @LOWREAD@ minutes | 1 |
+| critical_read | about 5 minutes | 1 |
+| column_trim | about 40 seconds | 60 |
+| cell_margin | about 5 seconds | 120 |
+| trim_step | about 25 seconds | 5, and 5 more under the planted fault |
+| read_path | about 1 minute | 2 |
+| bitline_leakage, sense_noise, column_64 | under 1 minute | 6 |
 
-The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check, and it still misses the aim of 30 CPU minutes a corner by up to 3 minutes at typical and fast_hot. The whole-array decks use the KLU solver. The 42 ns critical_read transient timed out after 30 CPU minutes under `signoff sim` with the default solver, and it took under 5 minutes with KLU when we ran the deck of that run directly in ngspice. The macro and low_supply decks also use a reltol of 1e-3, which halved that transient again in the same direct runs with access times within 2%, and an xtrtol of 7, since ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present.
+The macro runs are over the aim of 25 CPU minutes a run when 8 run at once, and that stands on the pending list. The macro bench holds 56 cycles: 8 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check. The whole-array decks use the KLU solver, a reltol of 1e-3, the trapezoidal rule with a largest step of 200 ps, and a trtol and xtrtol of 8 (ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present). A trtol of 10 misread zeros at fast_hot. column_trim and trim_step leave out the controller's 75 output buffers of the other 15 columns, and trim_step leaves out the controller.
 
 ## Layout of the repository
 
@@ -93,7 +115,8 @@ The macro bench holds 60 cycles: 12 for power-up, reset and calibration, 32 for 
 |---|---|
 | spice/ | One subcircuit a block. sram_array, sram_decoder, sram16x16_core and sram16x16 are typed out by spice/make_netlists.py |
 | rtl/ | The start-up controller sram_calibration.sv and its build rules |
-| benches/ | ngspice decks and the two command benches. macro.sp, low_supply.sp and critical_read.sp are typed out by benches/make_benches.py |
+| benches/ | ngspice decks and the command benches column_trim, trim_step and cell_margin. macro.sp, low_hold.sp, low_read.sp, critical_read.sp and read_path.sp are typed out by benches/make_benches.py |
 | signoff/ | The project configuration, the copy of the locked limits and the pending list |
-| tests/ | Tests of our own measurement code, with their inputs in tests/cases/ |
-| doc/ | The design review table and the design failures met so far |
+| crossings/ | The configuration of the crossing corners, run outside CI |
+| tests/ | Tests of our own measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | The design review table, the design failures met so far, the crossings, and in doc/records/ the records of `make mismatch` and `make crossings` |
