@@ -125,7 +125,10 @@ def deck(header, netlist, cosim, cells):
              "* Supplies and reference. The supply node is not named VDD, because ngspice",
              "* replaces a node named as a parameter from the 100th node of a subcircuit call on.",
              "VDD VDDA 0 {vdd}", "VSS VSS 0 0",
-             "VREF_SRC VREF_SRC 0 {vdd-vref_drop}", "RVREF VREF_SRC VREF 1k", "",
+             "VREF_SRC VREF_SRC 0 {vdd-vref_drop}", "RVREF VREF_SRC VREF 1k",
+             "* VREF decoupling of the macro. Without it VREF is a node of switch junctions",
+             "* alone, and a resumed transient could stall on it.",
+             "CVREF VREF 0 2p", "",
              "* controls through kit buffers"]
     # without the controller there is no search, and trials start in cycle 2
     for name, points in phases(FIRST_TRIAL_CYCLE if cosim else 1).items():

@@ -76,7 +76,7 @@ d_cosim delays its outputs by 1 ns unless told otherwise, a large share of the l
 Slow transients with XSPICE devices
 -----------------------------------
 
-Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which doubled the run time of the macro and column_trim benches. Both now set xtrtol to 7, the value that the plain analog benches run with.
+Any XSPICE device makes ngspice drop trtol to 1 for the whole circuit, which doubled the run time of the macro and column_trim benches. Both then set xtrtol to 7, the value that the plain analog benches run with. The whole-macro decks now use 8, as an entry below tells.
 
 Singular first attempt at the operating point
 ---------------------------------------------
