@@ -117,4 +117,4 @@ signoff sim judges every row of signoff/sram16x16.toml that a bench feeds at the
 row's own corner list. A bitline_leakage run at a crossing therefore exits with status 1 on foot_leakage_cut,
 which holds at fast_hot alone. The crossing rows are the ones to read.
 
-All figures above come from the design as committed with this file.
+All figures above come from the design as committed with this file, except that the trim benches gained 2 pF of decoupling on VREF after this run, which moved the step at typical from 6.40 to 6.47 mV.
