@@ -19,7 +19,9 @@ CALIBRATION_NS = 10.4
 RELEASE_NS = 12.5
 # Codes and steps change in the low phase, this long before the next rising edge.
 SETUP_NS = 2.5
-MAX_STEP_NS = 1.0
+# A largest step of 1 ns let a resumed transient stall with a time step too small
+# in about one run of 30, always in the quiet low phase.
+MAX_STEP_NS = 0.5
 # Bench step levels in volts give about 77 mV of input a volt. The final code
 # resolves 0.5 mV and the span's bisections 1 mV. Their brackets come from what
 # is known by then: every step lies within STEP_MV, give or take STEP_SPREAD_MV

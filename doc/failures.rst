@@ -146,4 +146,4 @@ trim_step's first bisection assumed the trip point at code 16 within 6 mV of zer
 Time step too small after a resume
 ----------------------------------
 
-column_trim and trim_step stop their one transient in the low phase before each trial, alter the code, SRCH and the bench step, and resume. Now and then a resumed transient stopped with a time step too small about 70 ps later, with nothing switching in the circuit, and where ngspice named a node it was VREF. It ended fast_hot sample 38 of the second 50-seed record, trim_step at the fast_hot_low crossing, sf_cold sample 11 in one CI run and fast_hot sample 6 in the next. We first passed each altered level through a 100 ps RC into its kit buffer, which cured sample 38, and then added a 1 TOhm shunt from every node to ground, which cured the next two but not fast_hot sample 6. In the bench VREF came through 1 kOhm with nothing on it but switch junctions, while the macro decouples it with 2 pF of MIM. The benches now carry the same 2 pF on VREF, and fast_hot samples 1 to 6 and trim_step at fast_hot_low run clean. The next CI run still stalled in 2 of 60 column_trim runs (sf_cold sample 8, fs_hot sample 9), so the cause is not found, and the case stays open on the pending list. The RC and the shunt stay, since the shunt leaks only 1 pA, about 0.2 uV on RBL over a trial. The step at typical moved from 6.40 to 6.47 mV with the decoupling.
+column_trim and trim_step stop their one transient in the low phase before each trial, alter the code, SRCH and the bench step, and resume. Now and then a resumed transient stopped with a time step too small about 70 ps later, with nothing switching in the circuit, and where ngspice named a node it was VREF. It ended fast_hot sample 38 of the second 50-seed record, trim_step at the fast_hot_low crossing, sf_cold sample 11 in one CI run and fast_hot sample 6 in the next. We first passed each altered level through a 100 ps RC into its kit buffer, which cured sample 38, and then added a 1 TOhm shunt from every node to ground, which cured the next two but not fast_hot sample 6. In the bench VREF came through 1 kOhm with nothing on it but switch junctions, while the macro decouples it with 2 pF of MIM. The benches now carry the same 2 pF on VREF, and fast_hot samples 1 to 6 and trim_step at fast_hot_low run clean. The next CI run still stalled in 2 of 60 column_trim runs (sf_cold sample 8, fs_hot sample 9). The stall repeats on a rerun of the same sample, so we could try settings on it. With the transient's largest step cut from 1 ns to 0.5 ns, both samples and fast_hot samples 1 to 6 run clean, at about the same CPU time, and sf_cold sample 7 moved by 0.004 mV. We have not found why the longer step stalls, and we kept the earlier RC, shunt and decoupling, since we did not have the runs to show each one is no longer needed. The RC and the shunt stay, since the shunt leaks only 1 pA, about 0.2 uV on RBL over a trial. The step at typical moved from 6.40 to 6.47 mV with the decoupling.
