@@ -5,7 +5,7 @@ The corners of signoff/sram16x16.toml pair slow devices with the cold end and fa
 specification's ranges also allow the other pairings, and the passives of the kit move apart from the transistors.
 We run these crossings as corners of crossings/sram16x16_crossings.toml, which includes signoff/sram16x16.toml and
 adds the corners and a row for each figure judged there. CI does not read that folder. Each block's shortest bench
-runs once at each crossing, without mismatch, and the whole read path runs at two of them.
+runs once at each crossing on the schematic, without mismatch, and the whole read path runs at two of them.
 
 ========================== ======= ======= =============== ============
 Corner                     Process VDD (V) Temperature (C) Passives
@@ -117,4 +117,4 @@ signoff sim judges every row of signoff/sram16x16.toml that a bench feeds at the
 row's own corner list. A bitline_leakage run at a crossing therefore exits with status 1 on foot_leakage_cut,
 which holds at fast_hot alone. The crossing rows are the ones to read.
 
-All figures above come from the design as committed with this file, except that the trim benches gained 2 pF of decoupling on VREF after this run, which moved the step at typical from 6.40 to 6.47 mV.
+All figures above come from the design as committed with this file, except that the trim benches gained 2 pF of decoupling on VREF and a largest step of 0.5 ns after this run. The decoupling moved the step at typical from 6.40 to 6.47 mV.
