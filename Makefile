@@ -6,12 +6,12 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists benches test unit signoff pending plots mismatch crossings clean
+.PHONY: all build netlists benches layout test unit signoff pending plots mismatch crossings clean
 
 all: build
 	$(SIGNOFF) sim signoff/sram16x16.toml macro --corner typical --samples 0
 
-build: netlists benches rtl
+build: netlists benches rtl layout
 
 netlists:
 	$(PYTHON) spice/make_netlists.py
@@ -20,6 +20,14 @@ benches:
 	$(PYTHON) benches/make_benches.py
 
 include rtl/rtl.mk
+
+# The drawn column. IHP's PCells load from KLAYOUT_PATH.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/layout/sram_column_sense.gds
+
+build/layout/sram_column_sense.gds: layout/sram_column_sense.py spice/sram_column_sense.spice
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_column_sense.py -rd output=$@
 
 unit: build
 	$(PYTHON) -m pytest -q tests
@@ -30,9 +38,10 @@ signoff: build
 	  TIMEFORMAT="== signoff run $$config took %R s wall and %U s user and %S s system CPU"; \
 	  time $(SIGNOFF) run $$config; done
 
-# Needs matplotlib and a finished signoff run in build/signoff/sram16x16
-plots:
+# Needs matplotlib and a finished signoff run in build/signoff/sram16x16, and the drawn column
+plots: layout
 	$(PYTHON) doc/make_plots.py
+	$(PYTHON) layout/plot_layout.py
 
 # Longer mismatch record outside CI: column_trim at 50 seeds, about 20 minutes on 8 cores
 MISMATCH_RUN := build/signoff/mismatch

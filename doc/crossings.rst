@@ -1,11 +1,12 @@
 Crossings
 =========
 
-The corners of signoff/sram16x16.toml pair slow devices with the cold end and fast devices with the hot end. The
-specification's ranges also allow the other pairings, and the passives of the kit move apart from the transistors.
-We run these crossings as corners of crossings/sram16x16_crossings.toml, which includes signoff/sram16x16.toml and
-adds the corners and a row for each figure judged there. CI does not read that folder. Each block's shortest bench
-runs once at each crossing on the schematic, without mismatch, and the whole read path runs at two of them.
+The specification's corners pair slow devices with the cold end and fast devices with the hot end. Its ranges
+also allow the other pairings, and the passives of the kit move apart from the transistors. We run these crossings
+as corners of crossings/sram16x16_crossings.toml, which includes signoff/sram16x16.toml and adds the corners and a
+row for each figure judged there. slow_hot has since become a corner of signoff/sram16x16.toml itself, for one row. CI does not read that folder. Each block's shortest bench
+runs once at each crossing without mismatch, and the whole read path runs at two of them. Benches that hold
+sram_column_sense simulate its extracted layout, and the rest are schematic.
 
 ========================== ======= ======= =============== ============
 Corner                     Process VDD (V) Temperature (C) Passives
@@ -53,54 +54,59 @@ fast_hot_slow_passives     52.6          6.64           7932        42.7        
 limit                                                   20 or more  50 or less
 ========================== ============= ============== =========== ============== ===========
 
-The column (BENCH column_read, 82 to 84 s of CPU a run):
+The extracted column (BENCH column_read, 82 to 84 s of CPU a run on the schematic). The kick mismatch has no row
+in this configuration, and signoff/column_sense.toml holds it to 3 mV at its three corners:
 
-========================== ============== =======================================
-Corner                     reads correct  REF less RBL capacitance (%)
-========================== ============== =======================================
-slow_hot                   3              -1.51
-fast_cold_low              3              1.45
-fast_hot_low               3              0.25
-slow_cold_fast_passives    3              -1.88
-fast_hot_slow_passives     3              2.02
+========================== ============== ============================= ==================
+Corner                     reads correct  REF less RBL capacitance (%)  kick mismatch (mV)
+========================== ============== ============================= ==================
+slow_hot                   3              -0.16                         0.46
+fast_cold_low              3              2.06                          2.04
+fast_hot_low               3              1.07                          1.26
+slow_cold_fast_passives    3              -0.44                         0.86
+fast_hot_slow_passives     3              2.41                          2.87
 limit                      3              within 5
-========================== ============== =======================================
+========================== ============== ============================= ==================
 
-The trim DAC and the search unit (BENCH trim_step, about 25 s of CPU a run):
+The trim DAC and the search unit on the extracted column (BENCH trim_step, about 25 s of CPU a run on the schematic):
 
-========================== ================ ================
-Corner                     step 15-16 (mV)  SRCH shift (steps)
-========================== ================ ================
-slow_hot                   4.85             0.487
-fast_cold_low              5.62             0.489
-fast_hot_low               6.62             0.489
-slow_cold_fast_passives    3.51             0.487
-fast_hot_slow_passives     8.97             0.489
+========================== ================ ================== ====================
+Corner                     step 15-16 (mV)  SRCH shift (steps) trip at code 16 (mV)
+========================== ================ ================== ====================
+slow_hot                   4.28             0.472              0.78
+fast_cold_low              4.85             0.482              3.43
+fast_hot_low               5.65             0.490              3.08
+slow_cold_fast_passives    3.16             0.470              0.24
+fast_hot_slow_passives     7.51             0.513              5.37
 limit                                       0.45 to 0.55
-========================== ================ ================
+========================== ================ ================== ====================
 
 Earlier runs of the crossings broke this bench twice. At fast_hot_slow_passives its first bracket assumed the trip point at code 16 within 6 mV of zero, and the bracket is now 12 mV. At fast_hot_low a resumed transient stopped with a time step too small, which a 1 TOhm shunt on every node cured (doc/failures.rst). signoff sim exits with status 1 on this bench at the crossings because it also judges the own row trim_step_typical, which holds at typical alone.
 
-The whole read path (BENCH critical_read, about 4.5 to 5 minutes of CPU a run):
+The whole read path with the extracted column (BENCH critical_read, about 5.7 minutes of CPU a run):
 
 ========================== ==================
 Corner                     read access (ns)
 ========================== ==================
-slow_hot                   3.906
-fast_cold_low              2.404
+slow_hot                   3.711
+fast_cold_low              2.279
 limit                      4 or less
 ========================== ==================
 
 What the crossings show
 -----------------------
 
-Every row holds at every crossing where its bench ran. The closest case is the read access at slow_hot, 3.91 ns against 4 ns. That is
-0.5 ns slower than slow_cold (3.41 ns in signoff/sram16x16.toml), so slow devices read slowest hot, not cold.
-The specification states the access at the slow corner and -40 C only, so no CI row holds slow_hot, and this
-figure must be run again whenever the read path changes.
+Every row holds at every crossing where its bench ran. Slow devices read slowest hot, not cold, because the SAE
+delay chain of kit cells slows most there. On the schematic the access at slow_hot was 3.91 ns. With the column
+extracted and its DAC units widened it became 4.06 ns, past the limit, while slow_cold gave 3.57 ns. We made the
+last cell of the SAE chain the kit's short delay cell, which brought slow_hot to 3.71 ns and left the read of a 1
+about 450 mV at SAE at slow_cold. slow_hot is now a corner of signoff/sram16x16.toml, and its own row
+read_access_slow_hot holds the access there to 4 ns in CI.
 
-The REF match moves most where the passives run against the transistors (2.1% and -1.9%), because the MIM share of
-REF's wire load then moves the same way as the gate share. It stays inside 5%.
+The REF match moves most where the passives run against the transistors, because the MIM share of REF's wire
+load then moves the same way as the gate share. The extracted column adds 0.3 fF more wiring to REF than to RBL,
+so the match now leans positive, with 2.41% at fast_hot_slow_passives. It stays inside 5%. The kick mismatch there,
+2.87 mV, is the closest figure to its limit in the column's own configuration.
 
 The foot cuts the leakage by 2.13 times at fast_hot, where leakage sets the read ratio, and by less elsewhere (1.0
 to 1.8 times at the crossings, 1.82 at typical). Away from fast_hot the state that a read leaves is the worse one.
@@ -117,4 +123,4 @@ signoff sim judges every row of signoff/sram16x16.toml that a bench feeds at the
 row's own corner list. A bitline_leakage run at a crossing therefore exits with status 1 on foot_leakage_cut,
 which holds at fast_hot alone. The crossing rows are the ones to read.
 
-All figures above come from the design as committed with this file, except that the trim benches gained 2 pF of decoupling on VREF and a largest step of 0.5 ns after this run. The decoupling moved the step at typical from 6.40 to 6.47 mV.
+All figures above come from the design as committed with this file.

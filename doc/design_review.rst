@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, with no simulation. The table keeps each failing case that was found, how bad it was, what the architecture does about it, and the test or run of this project that now covers it. A second reading of the plan added the case on the REF load, marked R2 below. A second round, held on the later stages of the plan after the first cut landed, added cases 9 to 12.
+The plan was reviewed before any design work by reading and arithmetic, with no simulation. The table keeps each failing case that was found, how bad it was, what the architecture does about it, and the test or run of this project that now covers it. A second reading of the plan added the case on the REF load, marked R2 below. A second round, held on the later stages of the plan after the first cut landed, added cases 9 to 13.
 
 .. list-table::
    :header-rows: 1
@@ -71,11 +71,16 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - A fault in a block that the model takes its parameters from moves the model and the transistors together, and read_access barely moves for a slip in the read path, since SAE fires from the delay chain. A DAC slip is seen only by column_trim, whose rerun is costly.
      - breaks CI (a planted fault that nothing catches)
      - Own rows on short decks without mismatch watch what the model takes: the SRCH shift, the trim step at code 15 to 16 at typical, and the read margin at SAE in a read of a 1 and of a 0. Faults aim at these rows.
-     - trim_step (own rows search_shift and trim_step_typical), read_path (own rows read_margin_sae_one and read_margin_sae_zero at slow_cold and fast_hot), the fault entry search_unit_doubled
+     - trim_step (own rows search_shift and trim_step_typical), read_path (own rows read_margin_sae_one and read_margin_sae_zero at slow_cold and fast_hot), the fault entry search_unit_long
    * - 12
      - A reset pulse shorter than a cycle, inside a search, could leave a stale decision for the first decision after release.
      - hides a failure (not met)
      - None. In sram_calibration the release passes two falling-edge flops, so the first decision after release comes from an SAE at code 16 a full cycle later, and a reset after READY clears READY at once and reopens the clock gate.
      - the logic bench, which releases reset at random phases and in the middle of a search, is not built yet and stands on the pending list
+   * - 13
+     - The specification asks for LU.b and the wide-line spacing to be measured by a script of the project's own. The kit's LU.b passes a merged N+ area that touches the grown tie region anywhere, so an N+ strip 30 um long with a tie at one end passes with its far end 29 um away. The plan wrote no own script.
+     - misses a requirement, hides a failure
+     - layout/rule_check.py measures both rules on the drawn GDS as the specification words them, and runs in CI beside signoff's drc as the bench layout_rules. It also found that the kit's wide-line rules never flag two wide lines side by side, which stands on the pending list as a tool row.
+     - layout_rules in signoff/column_sense.toml (own rows nplus_tie_distance and wide_space_violations), tests/test_rule_check.py, the fault entry upper_ties_dropped
 
 One change to the architecture came after this table, from the 50-seed record of column_trim rather than from a review. The architecture opens SMP and CAL on the same edge in a calibration cycle. The two switches race, and the charge that they leave puts about -0.5 mV on RBL less REF at SAE, with a spread of 0.45 to 0.7 mV over seeds, so the search trimmed each column to that input instead of to zero and ended one code low in a few seeds. sram_control now holds CAL closed all through calibration, so every decision of the search sees RBL and REF shorted. Reads are unchanged, since CAL stays open outside calibration. This change has not been reviewed by anyone outside the design work. It is covered by column_trim and by the record of ``make mismatch``.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, on the schematic, at the time of the fix.
+Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, at the time of the fix. They are on the schematic, except in the last two entries, which are on the extracted column.
 
 Read stack too strong
 ---------------------
@@ -147,3 +147,13 @@ Time step too small after a resume
 ----------------------------------
 
 column_trim and trim_step stop their one transient in the low phase before each trial, alter the code, SRCH and the bench step, and resume. Now and then a resumed transient stopped with a time step too small about 70 ps later, with nothing switching in the circuit, and where ngspice named a node it was VREF. It ended fast_hot sample 38 of the second 50-seed record, trim_step at the fast_hot_low crossing, sf_cold sample 11 in one CI run and fast_hot sample 6 in the next. We first passed each altered level through a 100 ps RC into its kit buffer, which cured sample 38, and then added a 1 TOhm shunt from every node to ground, which cured the next two but not fast_hot sample 6. In the bench VREF came through 1 kOhm with nothing on it but switch junctions, while the macro decouples it with 2 pF of MIM. The benches now carry the same 2 pF on VREF, and fast_hot samples 1 to 6 and trim_step at fast_hot_low run clean. The next CI run still stalled in 2 of 60 column_trim runs (sf_cold sample 8, fs_hot sample 9). The stall repeats on a rerun of the same sample, so we could try settings on it. With the transient's largest step cut from 1 ns to 0.5 ns, both samples and fast_hot samples 1 to 6 run clean, at about the same CPU time, and sf_cold sample 7 moved by 0.004 mV. We have not found why the longer step stalls, and we kept the earlier RC, shunt and decoupling, since we did not have the runs to show each one is no longer needed. The RC and the shunt stay, since the shunt leaks only 1 pA, about 0.2 uV on RBL over a trial. The step at typical moved from 6.40 to 6.47 mV with the decoupling.
+
+Wiring on the integrating nodes
+-------------------------------
+
+We sized the DAC units at 0.15u x 0.40u for about 4 fF of wiring on each integrating node, an estimate made before the column was drawn. The first drawn cut put 11.2 fF on INT_RBL and 11.5 fF on INT_REF, about 4 fF of it coupling to the DAC's own drive lines, which lie beside its gates. trim_step on the extracted column gave a step of 2.45 mV at slow_cold, against 3.59 mV on the schematic, so 15.5 steps reach only about 38 mV. We widened the units to 0.27u at the same length. On the extracted column the step is now 3.09 mV at slow_cold and 7.44 mV at fast_hot, and column_trim at 12 seeds gives a span of 46.9 mV or more at slow_cold and residuals within 3.6 mV at fast_hot.
+
+Unmirrored wiring in the drawn StrongARM
+----------------------------------------
+
+In the first drawn cut INT_REF coupled 0.705 fF to OUT_REF, while INT_RBL coupled 0.217 fF to OUT_RBL, and REF coupled 0.33 fF to SMP_OFF against 0.26 fF to SMP_ON. The trip point at code 16 moved from 2.5 mV on the schematic to 18.7 mV at typical and 25.6 mV at fast_hot, past the 12 mV bracket of trim_step, which failed. column_read's estimate at the start of regeneration stayed near zero (0.75 mV), so the offset arose while the latch regenerated. We redrew the latch as a mirror about the pair's axis. The two OUT wires share one track and cross on Metal3 at two heights, the INT wires swap at the axis, and the SMP and CAL gate lines now pass RBL and REF at equal distances. The largest mirrored difference left is 0.04 fF, on the INT nodes, and the trip point at code 16 is 2.64 mV at typical and 3.18 mV at fast_hot.

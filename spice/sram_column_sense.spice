@@ -42,9 +42,12 @@ XTAIL TAIL SAE_I VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * noise, 430 uV rms at fast_hot against 452 uV, which adds to the residual after
 * trim. This costs 3% of StrongARM delay at slow_cold. The area of 1.17 um2 sets
 * a pair offset of 5.1 mV sigma, and its channel charge sets the SAE kick on RBL
-* and REF.
-XIN_RBL INT_RBL RBL TAIL VSS sg13_lv_nmos w=9u l=0.13u ng=9
-XIN_REF INT_REF REF TAIL VSS sg13_lv_nmos w=9u l=0.13u ng=9
+* and REF. Each side is drawn as two halves of four fingers in a common-centroid
+* quad, so a gradient across the pair cancels.
+XIN_RBL_A INT_RBL RBL TAIL VSS sg13_lv_nmos w=4.5u l=0.13u ng=4
+XIN_RBL_B INT_RBL RBL TAIL VSS sg13_lv_nmos w=4.5u l=0.13u ng=4
+XIN_REF_A INT_REF REF TAIL VSS sg13_lv_nmos w=4.5u l=0.13u ng=4
+XIN_REF_B INT_REF REF TAIL VSS sg13_lv_nmos w=4.5u l=0.13u ng=4
 * cross-coupled pairs, 0.2u long so that their mismatch stays under the pair's
 XLN_RBL OUT_RBL OUT_REF INT_RBL VSS sg13_lv_nmos w=1u l=0.2u ng=1
 XLN_REF OUT_REF OUT_RBL INT_REF VSS sg13_lv_nmos w=1u l=0.2u ng=1
@@ -84,30 +87,30 @@ XS_OFF_P S_OFF SRCH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 * so it loads its node, while its source and drain sit at VSS, and it is depleted
 * while they sit at VDD. Bit k moves 2^k units from INT_REF to INT_RBL, which
 * raises the threshold, so one code is two units of difference. The unit of
-* 0.15u x 0.40u sets a step of 3.59 mV at slow_cold, 6.40 mV at typical (the
-* design value of the step at code 15 to 16) and 8.96 mV at fast_hot. It is
-* long because the overlap part never switches, and because a long device has
-* the lower threshold and stays inverted while the integrating nodes fall.
-* The length is set for the drawn column, which adds about 4 fF of wiring to
-* each integrating node. With 4 fF added, 12 seeds give a span of 43.4 mV or
-* more at slow_cold and a residual of 2.5 mV or less at fast_hot.
-XD0_RBL T0_OFF INT_RBL T0_OFF VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
-XD0_REF T0_ON INT_REF T0_ON VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
-XD1_RBL T1_OFF INT_RBL T1_OFF VSS sg13_lv_nmos w=0.3u l=0.40u ng=2
-XD1_REF T1_ON INT_REF T1_ON VSS sg13_lv_nmos w=0.3u l=0.40u ng=2
-XD2_RBL T2_OFF INT_RBL T2_OFF VSS sg13_lv_nmos w=0.6u l=0.40u ng=4
-XD2_REF T2_ON INT_REF T2_ON VSS sg13_lv_nmos w=0.6u l=0.40u ng=4
-XD3_RBL T3_OFF INT_RBL T3_OFF VSS sg13_lv_nmos w=1.2u l=0.40u ng=8
-XD3_REF T3_ON INT_REF T3_ON VSS sg13_lv_nmos w=1.2u l=0.40u ng=8
-XD4_RBL T4_OFF INT_RBL T4_OFF VSS sg13_lv_nmos w=2.4u l=0.40u ng=16
-XD4_REF T4_ON INT_REF T4_ON VSS sg13_lv_nmos w=2.4u l=0.40u ng=16
+* 0.27u x 0.40u is sized on the extracted column, whose wiring adds about
+* 10.7 fF to each integrating node. There it sets a step of 3.09 mV at
+* slow_cold, 5.48 mV at typical (the design value of the step at code 15 to 16)
+* and 7.44 mV at fast_hot, and 12 seeds give a span of 46.9 mV or more at
+* slow_cold. It is long because the overlap part never switches, and because a
+* long device has the lower threshold and stays inverted while the integrating
+* nodes fall.
+XD0_RBL T0_OFF INT_RBL T0_OFF VSS sg13_lv_nmos w=0.27u l=0.40u ng=1
+XD0_REF T0_ON INT_REF T0_ON VSS sg13_lv_nmos w=0.27u l=0.40u ng=1
+XD1_RBL T1_OFF INT_RBL T1_OFF VSS sg13_lv_nmos w=0.54u l=0.40u ng=2
+XD1_REF T1_ON INT_REF T1_ON VSS sg13_lv_nmos w=0.54u l=0.40u ng=2
+XD2_RBL T2_OFF INT_RBL T2_OFF VSS sg13_lv_nmos w=1.08u l=0.40u ng=4
+XD2_REF T2_ON INT_REF T2_ON VSS sg13_lv_nmos w=1.08u l=0.40u ng=4
+XD3_RBL T3_OFF INT_RBL T3_OFF VSS sg13_lv_nmos w=2.16u l=0.40u ng=8
+XD3_REF T3_ON INT_REF T3_ON VSS sg13_lv_nmos w=2.16u l=0.40u ng=8
+XD4_RBL T4_OFF INT_RBL T4_OFF VSS sg13_lv_nmos w=4.32u l=0.40u ng=16
+XD4_REF T4_ON INT_REF T4_ON VSS sg13_lv_nmos w=4.32u l=0.40u ng=16
 * Search unit on INT_REF, with an idle twin on INT_RBL. One unit on one node is
 * half of the two-unit difference that a code step makes, so SRCH moves the
 * threshold by half a step at code 16. It also adds to the common load, so away
 * from code 16 the shift follows the ratio of the two nodes' loads, 0.39 steps at
 * code 8 and 0.58 at code 24 at typical.
-XDS_REF S_OFF INT_REF S_OFF VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
-XDS_RBL VDD INT_RBL VDD VSS sg13_lv_nmos w=0.15u l=0.40u ng=1
+XDS_REF S_OFF INT_REF S_OFF VSS sg13_lv_nmos w=0.27u l=0.40u ng=1
+XDS_RBL VDD INT_RBL VDD VSS sg13_lv_nmos w=0.27u l=0.40u ng=1
 
 * StrongARM output buffers, both low in reset whatever the latch holds, so
 * the latch state never loads one output more than the other. The PMOS is

@@ -43,10 +43,13 @@ XRPHB RPH RPH_I VDD VSS sg13g2_buf_4
 XWPH WPH_I CKW WRITE VDD VSS sg13g2_and2_1
 XWPHB WPH WPH_I VDD VSS sg13g2_buf_8
 
-* SAE delay chain, RBL swing and margin after RWL
+* SAE delay chain, RBL swing and margin after RWL. The last cell is the short
+* one, because the chain slows most at slow_hot, where three long cells put the
+* access at 4.06 ns with the drawn column. The read of a 1 still has about
+* 450 mV at SAE at slow_cold.
 XDS1 CKS1 CKW VDD VSS sg13g2_dlygate4sd3_1
 XDS2 CKS2 CKS1 VDD VSS sg13g2_dlygate4sd3_1
-XDS3 CKS CKS2 VDD VSS sg13g2_dlygate4sd3_1
+XDS3 CKS CKS2 VDD VSS sg13g2_dlygate4sd1_1
 XSAE SAE_I CK CKS MODE VDD VSS sg13g2_and3_1
 XSAEB SAE SAE_I VDD VSS sg13g2_buf_8
 

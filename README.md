@@ -59,7 +59,7 @@ Every figure below comes from the schematic with estimated wire loads, since no 
 | hold_at_0v8 (stretch) | 256 bits | 256 | met | typical, held at 0.8 V |
 | read_at_0v95 (stretch) | 256 bits | 256 | met | typical, calibrated, written and read at 0.95 V |
 
-The planted fault search_unit_doubled, a search unit drawn at a whole step, moves search_shift out of its limits, and signoff's faults check catches it.
+The planted fault search_unit_long, a search unit drawn 0.50u long instead of 0.40u, moves search_shift out of its limits, and signoff's faults check catches it.
 
 ### Trim window
 
