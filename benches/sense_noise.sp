@@ -41,12 +41,16 @@ CDEC DEC 0 20f
 * For the noise analysis only, both integrating nodes are held at VDD - 0.2 V
 * through inductors that are open at the analysis frequencies. The pair then
 * carries the tail current in saturation, as while it integrates, and the
-* latch is off. The resistors stay open for the transient.
+* latch is off. The resistors stay open for the transient. The node between
+* each resistor and its inductor carries 1 fF, since with the extracted column
+* that bare node stopped the transient at fast_hot with a time step too small.
 VHOLD HOLD 0 {vdd-0.2}
 RHOLD_RBL HOLD HOLD_RBL 1e12 noisy=0
 LHOLD_RBL HOLD_RBL xs.int_rbl 1
+CHOLD_RBL HOLD_RBL 0 1f
 RHOLD_REF HOLD HOLD_REF 1e12 noisy=0
 LHOLD_REF HOLD_REF xs.int_ref 1
+CHOLD_REF HOLD_REF 0 1f
 .ic v(xs.dec_set)=0 v(xs.dec_reset)={vdd}
 
 .control
