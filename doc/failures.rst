@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, at the time of the fix. They are on the schematic, except in the last two entries, which are on the extracted column.
+Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, at the time of the fix. They are on the schematic, except in the last four entries, which are on the extracted column.
 
 Read stack too strong
 ---------------------
@@ -157,3 +157,13 @@ Unmirrored wiring in the drawn StrongARM
 ----------------------------------------
 
 In the first drawn cut INT_REF coupled 0.705 fF to OUT_REF, while INT_RBL coupled 0.217 fF to OUT_RBL, and REF coupled 0.33 fF to SMP_OFF against 0.26 fF to SMP_ON. The trip point at code 16 moved from 2.5 mV on the schematic to 18.7 mV at typical and 25.6 mV at fast_hot, past the 12 mV bracket of trim_step, which failed. column_read's estimate at the start of regeneration stayed near zero (0.75 mV), so the offset arose while the latch regenerated. We redrew the latch as a mirror about the pair's axis. The two OUT wires share one track and cross on Metal3 at two heights, the INT wires swap at the axis, and the SMP and CAL gate lines now pass RBL and REF at equal distances. The largest mirrored difference left is 0.04 fF, on the INT nodes, and the trip point at code 16 is 2.64 mV at typical and 3.18 mV at fast_hot.
+
+Read access at slow_hot
+-----------------------
+
+With the column extracted and its DAC units widened, critical_read at the slow_hot crossing gave 4.06 ns against 4 ns, while slow_cold gave 3.57 ns. The SAE delay chain of three long kit delay cells slows most with slow devices at the hot end, where it alone took 3.25 ns from the clock. We made its last cell the kit's short delay cell. The access is now 3.71 ns at slow_hot, and 3.32 ns at slow_cold in the CI run of commit 98d06e2. The read of a 1 keeps 447 mV at SAE at slow_cold. slow_hot became a corner of signoff/sram16x16.toml with its own row.
+
+Noise bench stalled on the extracted column
+-------------------------------------------
+
+In the first CI run with the extracted column, sense_noise at fast_hot stopped 40 fs into its transient with a time step too small at the node between a 1 TOhm hold resistor and its 1 H inductor, which had no capacitance of its own. Each such node now carries 1 fF, which the inductor keeps away from the integrating node, and the bench gives 357 uV at fast_hot and the same 272 uV at typical as before.

@@ -29,7 +29,7 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
 
 ## Results
 
-Only sram_column_sense is drawn. Every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic with estimated wire loads. The view column says which netlist a figure comes from: extracted where the bench holds the drawn column, schematic where it does not. Unless a row says otherwise, a figure was made by `signoff run` in the CI run of commit 98d06e2 on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
+Only sram_column_sense is drawn. Every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic with estimated wire loads. The view column says which netlist a figure comes from: extracted where the bench holds the drawn column, schematic where it does not. Unless a row says otherwise, a figure was made by `signoff run` in the CI run of commit 0e467c0 on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
 
 | Row | Limit | Figure | Margin | Where | View |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The leakage of a row's read stacks flows through its foot, which is off in hold.
 
 ![Hold butterflies](doc/hold_butterfly.png) ![Offsets before and after trim](doc/trim_offsets.png)
 
-The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at zero trim and after the start-up search, at every corner. `make plots` draws both with doc/make_plots.py from the folder of a whole signoff run, here the CI run named above.
+The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at zero trim and after the start-up search, at every corner. `make plots` draws both with doc/make_plots.py from the folder of a whole signoff run, here the CI run of commit 98d06e2, whose mismatch figures the run named above repeats.
 
 Crossings of the specification's ranges (slow and hot, fast at 1.08 V, passives against transistors) run outside CI with `make crossings`, and doc/crossings.rst gives their figures. On the extracted column the read access at slow_hot first came to 4.06 ns. A shorter last cell in the SAE delay chain brought it to 3.71 ns, and slow_hot is now a corner of signoff/sram16x16.toml for its own row read_access_slow_hot.
 
@@ -109,19 +109,19 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 | `make layout` | Draws the column into build/layout/sram_column_sense.gds |
 | `make plots` | Draws the two plots from a finished signoff run (needs matplotlib) and the picture of the layout |
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit 98d06e2, .ci/run took 37 minutes on 8 cores, and the two `signoff run`s took 204 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220. The macro runs are over the 25 minutes a run that the budget plans for, which stands on the pending list.
+`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit 0e467c0, .ci/run took 30 minutes on 8 cores, and the two `signoff run`s took 196 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220. The macro runs come to the 25 minutes a run that the budget plans for, and went past it in an earlier run, which stands on the pending list.
 
 Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, KLayout with IHP's PCells, Magic and Netgen (through signoff), GNU make and Python 3 with NumPy, pytest and the klayout module. The kit is found through PDK_ROOT.
 
 ## Run times
 
-Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit 98d06e2, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked. The extracted column keeps each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
+Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit 0e467c0, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. In the CI run of commit 98d06e2 the macro runs took 29.9 to 31.1 minutes. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked. The extracted column keeps each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
-| macro | 29.9 to 31.1 minutes | 3 |
-| low_hold | 18.8 minutes | 1 |
-| low_read | 20.2 minutes | 1 |
+| macro | 24.1 to 25.1 minutes | 3 |
+| low_hold | 14.1 minutes | 1 |
+| low_read | 15.2 minutes | 1 |
 | critical_read | about 5.7 minutes | 2 |
 | column_trim | about 57 seconds | 60 |
 | cell_margin | about 5 seconds | 120 |
