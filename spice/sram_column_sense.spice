@@ -39,8 +39,8 @@ XSAE_I_P SAE_I SAE_N VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XTAIL TAIL SAE_I VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * Input pair at W/L of 69 and minimum length, so that it integrates in moderate
 * inversion and the trim step follows kT/q. It is 9u wide rather than 8u for its
-* noise, 430 uV rms at fast_hot against 452 uV, which adds to the residual after
-* trim. This costs 3% of StrongARM delay at slow_cold. The area of 1.17 um2 sets
+* noise, 430 uV rms at fast_hot against 452 uV on the schematic with the earlier
+* 0.15u DAC units, which adds to the residual after trim. This costs 3% of StrongARM delay at slow_cold. The area of 1.17 um2 sets
 * a pair offset of 5.1 mV sigma, and its channel charge sets the SAE kick on RBL
 * and REF. Each side is drawn as two halves of four fingers in a common-centroid
 * quad, so a gradient across the pair cancels.
@@ -108,7 +108,7 @@ XD4_REF T4_ON INT_REF T4_ON VSS sg13_lv_nmos w=4.32u l=0.40u ng=16
 * half of the two-unit difference that a code step makes, so SRCH moves the
 * threshold by half a step at code 16. It also adds to the common load, so away
 * from code 16 the shift follows the ratio of the two nodes' loads, 0.39 steps at
-* code 8 and 0.58 at code 24 at typical.
+* code 8 and 0.58 at code 24 at typical, on the schematic with 0.15u units.
 XDS_REF S_OFF INT_REF S_OFF VSS sg13_lv_nmos w=0.27u l=0.40u ng=1
 XDS_RBL VDD INT_RBL VDD VSS sg13_lv_nmos w=0.27u l=0.40u ng=1
 

@@ -76,15 +76,20 @@ def test_metal1(tmp_path, width, space, run, violations):
         assert "metal1_wide_space_um" not in result
 
 
-@pytest.mark.parametrize("width, space, run, violations", [
-    (0.40, 0.23, 2, 1),
-    (0.40, 0.25, 2, 0),
-    (0.39, 0.22, 2, 0),
-    (0.40, 0.23, 0.99, 0),
+# Metal3 stands for Metal2 to 5. TopMetal2's neighbour is wide enough to be a line of its own.
+@pytest.mark.parametrize("layer, name, width, space, run, neighbour, violations", [
+    (layouts.METAL3, "metal2_to_5", 0.40, 0.23, 2, 0.2, 1),
+    (layouts.METAL3, "metal2_to_5", 0.40, 0.25, 2, 0.2, 0),
+    (layouts.METAL3, "metal2_to_5", 0.39, 0.22, 2, 0.2, 0),
+    (layouts.METAL3, "metal2_to_5", 0.40, 0.23, 0.99, 0.2, 0),
+    (layouts.TOPMETAL2, "topmetal2", 5.01, 4.99, 50.01, 2, 1),
+    (layouts.TOPMETAL2, "topmetal2", 5.01, 5.01, 50.01, 2, 0),
+    (layouts.TOPMETAL2, "topmetal2", 5.00, 4.99, 50.01, 2, 0),
+    (layouts.TOPMETAL2, "topmetal2", 5.01, 4.99, 49.99, 2, 0),
 ])
-def test_metal3(tmp_path, width, space, run, violations):
-    result = figures(layouts.line_pair(tmp_path / "pair.gds", layouts.METAL3, width, space, run))
-    assert result["metal2_to_5_wide_space_violations"] == violations
+def test_upper_metals(tmp_path, layer, name, width, space, run, neighbour, violations):
+    result = figures(layouts.line_pair(tmp_path / "pair.gds", layer, width, space, run, neighbour=neighbour))
+    assert result[f"{name}_wide_space_violations"] == violations
     assert result["wide_space_violations"] == violations
 
 
@@ -104,18 +109,6 @@ def test_very_wide(tmp_path, space, violations):
     assert result["metal2_to_5_very_wide_space_violations"] == violations
     assert result["metal2_to_5_very_wide_space_um"] == pytest.approx(space)
     assert result["metal2_to_5_wide_space_violations"] == 0
-
-
-@pytest.mark.parametrize("width, space, run, violations", [
-    (5.01, 4.99, 50.01, 1),
-    (5.01, 5.01, 50.01, 0),
-    (5.00, 4.99, 50.01, 0),
-    (5.01, 4.99, 49.99, 0),
-])
-def test_topmetal2(tmp_path, width, space, run, violations):
-    result = figures(layouts.line_pair(tmp_path / "pair.gds", layouts.TOPMETAL2, width, space, run, neighbour=2))
-    assert result["topmetal2_wide_space_violations"] == violations
-    assert result["wide_space_violations"] == violations
 
 
 def test_both_lines_wide_counted_once(tmp_path):

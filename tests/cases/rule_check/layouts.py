@@ -2,6 +2,8 @@
 
 import klayout.db as kdb
 
+# Layer numbers typed again from the kit's map, not taken from the script under test,
+# so that a wrong layer there can't pass its own known answers.
 ACTIV = (1, 0)
 PSD = (14, 0)
 GATPOLY = (5, 0)

@@ -60,7 +60,7 @@ Only sram_column_sense is drawn. Every bench that holds it simulates its extract
 | hold_at_0v8 (stretch) | 256 bits | 256 | met | typical, held at 0.8 V | schematic |
 | read_at_0v95 (stretch) | 256 bits | 256 | met | typical, calibrated, written and read at 0.95 V | extracted |
 
-signoff/column_sense.toml judges the drawn column alone. It ends SIGNOFF PASS: drc and lvs pass, and these rows hold at typical, slow_cold and fast_hot.
+signoff/column_sense.toml judges the drawn column alone. In the same CI run it ends SIGNOFF PASS. drc and lvs pass, and these rows hold at typical, slow_cold and fast_hot.
 
 | Row (own) | Limit | Figure | Margin | Where | View |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Three planted faults are caught by signoff's faults check. search_unit_long, a s
 
 layout/sram_column_sense.py draws the column with the kit's PCells in a cell of 10.00 x 39.35 um, 393.5 um2, at the column pitch. It reads every device's size from spice/sram_column_sense.spice, so the two never disagree. From the bottom up it holds the output latch, two rows of trim drivers, the trim DAC with INT_RBL's bank on the left and INT_REF's on the right, the tail and the input pair as a common-centroid quad, the StrongARM latch, the SAE buffer and switch drivers, and the precharge and sampling switches. The StrongARM and its input wires are a mirror about the pair's axis, and RBL and REF enter at the top as a matched pair. Substrate and well ties sit under every rail, and every port is labelled on metal. `make layout` writes build/layout/sram_column_sense.gds, which is never committed.
 
-The extraction puts 10.7 fF of wiring on each integrating node and 5.9 and 6.2 fF on RBL and REF. layout/rule_check.py measures LU.b and the wide-line spacings on the GDS as the specification words them, since the kit's own deck passes an N+ area that touches a tie's region anywhere and never flags two wide lines side by side. Its known-answer layouts are in tests/.
+`signoff extract signoff/column_sense.toml sram_column_sense` of the committed layout puts 10.7 fF of wiring on each integrating node and 5.9 and 6.2 fF on RBL and REF. layout/rule_check.py measures LU.b and the wide-line spacings on the GDS as the specification words them, since the kit's own deck passes an N+ area that touches a tie's region anywhere and never flags two wide lines side by side. Its known-answer layouts are in tests/.
 
 ![Layout of sram_column_sense](doc/sram_column_sense_layout.png)
 
