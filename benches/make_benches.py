@@ -258,6 +258,18 @@ def access_measures(fall_edge, rise_edge):
             "let access_ns = access_fall * 1e9", "if access_rise > access_fall", "let access_ns = access_rise * 1e9", "end"]
 
 
+# Saved nodes of critical_read, written to its run folder for the datasheet's read plot
+READ_WAVES = ["CLK", "xdut.rwl14", "xdut.rwl15", "xdut.rbl15", "xdut.ref15", "xdut.sae", "Q15"]
+WAVES_FILE = "read_waves.txt"
+
+
+def read_waves():
+    """The saved nodes on a 50 ps grid with four digits, about 80 kB, after the figures are printed."""
+    return ["linearize " + " ".join(f"v({node})" for node in READ_WAVES),
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=4",
+            f"wrdata {WAVES_FILE} " + " ".join(f"v({node})" for node in READ_WAVES)]
+
+
 def critical_read():
     """Row 15 holds all ones, so all 16 cells discharge through its foot; row 14 holds zeros and every other row ones."""
     stimulus = Stimulus(["CE", "WE", *(f"A{bit}" for bit in range(4))])
@@ -277,7 +289,7 @@ def critical_read():
              *(f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)), "", "* cell data"]
     lines += cell_starts(lambda row, column: row != 14, "xdut.xarr")
     lines += ["", "* KLU, since the sparse solver takes six times longer on the whole array", ".option klu",
-              ".save v(VDD) v(CLK) v(Q15) v(xdut.sae) v(xdut.rbl15) v(xdut.ref15)", "", "* figures"]
+              ".save v(VDD) " + " ".join(f"v({node})" for node in READ_WAVES), "", "* figures"]
     lines += ["* In batch mode ngspice runs the control section first and the netlist's analyses after it,",
               "* so the transient is started here and the netlist holds none. The kick windows hang on",
               "* the measured SAE edge, which only the control language can take.",
@@ -287,7 +299,7 @@ def critical_read():
               "meas tran rbl_before find v(xdut.rbl15) at=$&before", "meas tran rbl_after min v(xdut.rbl15) from=$&t_sae to=$&after",
               "meas tran ref_before find v(xdut.ref15) at=$&before", "meas tran ref_after min v(xdut.ref15) from=$&t_sae to=$&after",
               "let kick_rbl_mv = (rbl_before - rbl_after) * 1000", "let kick_ref_mv = (ref_before - ref_after) * 1000",
-              "print access_ns kick_rbl_mv kick_ref_mv", ".endc", ".end"]
+              "print access_ns kick_rbl_mv kick_ref_mv", *read_waves(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -167,3 +167,18 @@ Noise bench stalled on the extracted column
 -------------------------------------------
 
 In the first CI run with the extracted column, sense_noise at fast_hot stopped 40 fs into its transient with a time step too small at the node between a 1 TOhm hold resistor and its 1 H inductor, which had no capacitance of its own. Each such node now carries 1 fF, which the inductor keeps away from the integrating node, and the bench gives 357 uV at fast_hot and the same 272 uV at typical as before.
+
+Reset pulses that never met a stale decision
+--------------------------------------------
+
+The first logic_bench crossed a rising edge with every reset pulse, so each released search began with a fresh SAE, and a controller whose release synchroniser we had removed still gave no failure. Every other pulse now lies within one high phase after SAE, and the same broken controller then gives 215 failures. A one-stage synchroniser still passes, since in RTL it behaves like two stages and the first decision still judges code 16. Only metastability, which Icarus does not model, tells them apart.
+
+Clustered offsets in the logic bench
+------------------------------------
+
+The logic bench first drew each column's offset with $random modulo a range, and the far offsets, which must rail a code, kept landing in columns 10 to 15. Column 10 railed in 9 of 33 searches and column 0 never did. The offsets now come from $dist_uniform, and 26 of 528 codes rail, spread over the columns.
+
+Flow time of the start-up logic
+-------------------------------
+
+On the platform's own routing tracks the stock flow took 284 CPU seconds for the controller, 60 of them in pin access during global routing. With the tracks on the cells' grid (0.48 um across, 0.42 um up on Metal1 to Metal5) and a layer adjustment of 0.3 it takes 80 to 100 CPU seconds with the same slack.

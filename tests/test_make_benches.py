@@ -172,3 +172,37 @@ def test_read_path_holds_one_column():
     assert sum(line.startswith("XR15_") for line in deck.splitlines()) == make_benches.BITS - 1
     assert "CQ Q 0 20f" in deck
     assert " SAE VDD 0 sram_control" in deck
+
+
+# critical_read's waveform file
+
+def test_read_waves_are_written_after_the_figures():
+    deck = make_benches.critical_read().splitlines()
+    saved = next(line for line in deck if line.startswith(".save "))
+    assert all(f"v({node})" in saved.split() for node in make_benches.READ_WAVES)
+    printed = deck.index("print access_ns kick_rbl_mv kick_ref_mv")
+    written = next(index for index, line in enumerate(deck) if line.startswith("wrdata "))
+    assert printed < written < deck.index(".endc")
+    assert deck[written].split()[1] == make_benches.WAVES_FILE
+
+
+def test_read_waves_known_answer(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc"))
+    import make_plots
+    deck = "\n".join(["waves writer check",
+                      "VCLK CLK 0 pulse(0 1.2 0 100p 100p 4.9n 10n)", "VQ Q15 0 pwl(0 0 42n 1.2)",
+                      ".subckt probe", "V1 rwl14 0 pwl(0 0 42n 1.0)", "V2 rwl15 0 0.25", "V3 rbl15 0 1.1",
+                      "V4 ref15 0 0.95", "V5 sae 0 pwl(0 0 21n 0 21.1n 1.2)", "R1 sae 0 1k", ".ends", "XDUT probe",
+                      ".control", "tran 50p 42n", *make_benches.read_waves(), ".endc", ".end"]) + "\n"
+    run_deck(tmp_path, "waves.sp", deck)
+    waves = make_plots.read_waves(str(tmp_path / make_benches.WAVES_FILE))
+    assert len(waves["time"]) == 841
+    assert waves["time"][420] == pytest.approx(21e-9)
+    assert waves["v(xdut.rwl14)"][420] == pytest.approx(0.5, abs=1e-3)
+    assert waves["v(q15)"][420] == pytest.approx(0.6, abs=1e-3)
+    assert waves["v(xdut.rwl15)"][420] == pytest.approx(0.25, abs=1e-4)
+    assert waves["v(xdut.ref15)"][420] == pytest.approx(0.95, abs=1e-4)
+    assert waves["v(xdut.sae)"][419] == pytest.approx(0.0, abs=1e-4)
+    assert waves["v(xdut.sae)"][424] == pytest.approx(1.2, abs=1e-4)
+    assert waves["v(clk)"][120] == pytest.approx(0.0, abs=1e-3)
+    assert waves["v(clk)"][50] == pytest.approx(1.2, abs=1e-3)

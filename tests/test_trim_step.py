@@ -230,3 +230,32 @@ def test_altered_levels_reach_their_buffers_through_an_rc(cosim):
         assert f"C{name}_SMOOTH {name}_IN 0 10f" in text
         assert f"XB{name} {name} {name}_IN VDDA VSS sg13g2_buf_1" in text
         assert f"XB{name} {name} {name}_SRC " not in text
+
+
+class Bowed(Modelled):
+    """A column whose SRCH shift grows by a hundredth of a step a code above 16."""
+
+    def trial(self, level):
+        self.shift = 0.5 + 0.01 * (self.code - 16)
+        return super().trial(level)
+
+
+@pytest.mark.parametrize("code, step, shift", [(8, 3.0e-3, 0.5), (24, 7.5e-3, 0.45), (24, 2.9e-3, 0.58), (1, 5.5e-3, 0.5)])
+def test_measure_at_a_code(code, step, shift):
+    column = Modelled(0.7e-3, step, shift, trials=trim_step.TRIALS_AT_CODE)
+    figures = trim_step.measure_at(column, code)
+    assert figures[f"step_{code - 1}_{code}_mv"] == pytest.approx(1e3 * step, abs=0.1)
+    assert figures[f"search_shift_steps_{code}"] == pytest.approx(shift, abs=0.05)
+    assert figures[f"threshold_{code}_mv"] == pytest.approx(0.7 + (code - 15.5) * 1e3 * step, abs=0.1)
+
+
+@pytest.mark.parametrize("code, shift", [(8, 0.42), (24, 0.58)])
+def test_measure_at_reads_the_shift_at_that_code(code, shift):
+    figures = trim_step.measure_at(Bowed(0.7e-3, 5.5e-3, 0.5, trials=trim_step.TRIALS_AT_CODE), code)
+    assert figures[f"search_shift_steps_{code}"] == pytest.approx(shift, abs=0.04)
+
+
+@pytest.mark.parametrize("code", [0, 16, 32])
+def test_measure_at_refuses_other_codes(code):
+    with pytest.raises(MeasurementError, match="not one of"):
+        trim_step.measure_at(Modelled(0.7e-3, 5.5e-3, 0.5), code)

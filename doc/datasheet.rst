@@ -1,0 +1,221 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv devices only. It runs from 1.08 to 1.32 V and from -40 to 105 C on a 100 MHz clock. Each cell is a 6T core with a decoupled read stack, so a read never disturbs the stored value. A read is single-ended: the cell discharges its read bitline (RBL), and a StrongARM latch compares RBL with a per-column reference node (REF) sampled from the pin VREF. Each of the 16 sense amplifiers trims its own offset at power-up with a 5-bit capacitive DAC, under a small start-up controller. One word is one row, so there is no column multiplexer and every access moves all 16 bits.
+
+.. code-block:: text
+
+    CLK RST_N CE WE A[3:0] D[15:0]                                     VREF
+      |                                                                  |
+    +-v--------------------+  WPH, D   +--------------------------------+|
+    | sram_control         |---------->| sram_write_driver x16  BL, BLB ||
+    |  input flops, phases |           +--------------------------------+|
+    |  SAE delay, cal mode |  A, RPH   | sram_array 16 x 16 sram_bitcell||
+    +-+------------------+-+--+        +------------+-------------------+|
+      | PRE_B SMP CAL SAE|    |                     | RBL x16            |
+      |                  |  +-v-----------------+   | WWL, RWL, VGND x16 |
+      |                  |  | sram_decoder      |---+                    |
+      |                  |  |  sram_row_driver  |                        |
+      |                  |  +-------------------+                        |
+      |  +---------------v-----------------------------------------+     |
+      +->| sram_column_sense x16 and sram_ref_load x16 (REF)        |<----+
+         +---------+-----------------------------+-------------------+
+                   | Q[15:0]                     | DEC[15:0]
+                   v                   +---------v-----------------+
+                                       | sram_calibration          |--> READY
+                                       |  TRIM[79:0], CAL_EN       |
+                                       +---------------------------+
+
+Pins
+----
+
+Every logic pin swings from VSS to VDD. The benches drive the inputs through kit buffers with 100 ps edges and load every Q and READY with 20 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 16 62
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - CLK
+     - input
+     - logic
+     - Clock, 100 MHz. The access flops take their inputs on the rising edge. The start-up controller works on the falling edge.
+   * - RST_N
+     - input
+     - logic, active low
+     - Reset of the start-up controller. It clears READY at once, and its release starts the offset search. It does not reach the array.
+   * - CE
+     - input
+     - logic
+     - Chip enable, taken on the rising edge. It is ignored while READY is low.
+   * - WE
+     - input
+     - logic
+     - High for a write and low for a read, taken with CE.
+   * - A[3:0]
+     - input
+     - logic
+     - Word address, taken on the rising edge.
+   * - D[15:0]
+     - input
+     - logic
+     - Write data, taken on the rising edge of a write.
+   * - Q[15:0]
+     - output
+     - logic
+     - Read data. It is valid read_access after the rising edge of a read, and holds its value until the next read.
+   * - READY
+     - output
+     - logic
+     - High once the offset search has ended. Low in reset and during the search.
+   * - VREF
+     - input
+     - analog, VDD less 0.15 V
+     - Sense reference, sampled onto each column's REF node before every read. It is decoupled inside by 2 pF of kit MIM. Every bench drives it from VDD less 0.15 V through 1 kOhm.
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - Supply of the whole macro, including the start-up controller.
+   * - VSS
+     - ground
+     - 0 V
+     - Ground.
+
+Operation
+---------
+
+Every access starts on the rising edge of CLK and is self-timed from it. The flops take CE, WE, A and D on that edge, so the inputs must be stable around it. The benches change them half a cycle before the edge. A macro cycle is either a read, a write or idle (CE low), and the macro holds its state through idle cycles.
+
+Read
+~~~~
+
+On a read the decoder raises the read word line (RWL) of the addressed row. Every cell of the row that stores a 1 discharges its RBL through its read stack, while a cell that stores a 0 leaves RBL at its precharge level. After a delay chain SAE fires the 16 StrongARM latches, each of which compares its RBL with its REF, and the column's set-reset latch drives Q. RWL then falls, RBL is precharged again and REF is sampled from VREF in the low phase of the clock, ready for the next edge.
+
+Q is valid within read_access of the rising edge at slow_cold, and within read_access_slow_hot at slow devices, 1.08 V and 105 C. The figure is taken on the critical read bench: the far row and the far column with every other cell present, all 16 cells of the read row storing 1, so that the row's foot carries 16 read currents, and Q toggling both ways. It is the slower of a falling and a rising Q, where Q crosses half the supply into 20 fF.
+
+.. figure:: read_waves.png
+   :alt: CLK, RWL, SAE, RBL, REF and Q of column 15 in two reads at slow_cold
+
+   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop together when SAE fires, since the kick of the input pair's channel charge is common mode. Drawn by doc/make_plots.py from the waveform file of ``signoff sim signoff/sram16x16.toml critical_read --corner slow_cold -j 1 --out build/datasheet/critical_read`` on the design of commit ddcf205, whose access_ns, kick_rbl_mv and kick_ref_mv equal those of the CI run named below.
+
+Write
+~~~~~
+
+On a write the decoder raises the write word line (WWL) of the addressed row, and the 16 write drivers pull BL or BLB of each column low according to D. The sense amplifiers fire on reads and calibration cycles only, so Q keeps the value of the last read through a write. write_time gives the time from the write phase to the cell's flip. The macro bench writes each word and reads it back on the next cycle, so a read right after a write of the same word returns the new data.
+
+Power-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold RST_N low while VDD and VREF come up. The benches keep CLK running through power-up. In reset the controller holds every column at code 16 (zero trim lies between codes 15 and 16) and keeps the columns in calibration mode, where RBL and REF are shorted to each other and sit at VREF.
+
+The release of RST_N passes two falling-edge flops. The controller then decides one trim bit on each falling edge, the most significant first, in all 16 columns at once. Each decision compares RBL with REF while the two are shorted, so it sees the column's offset alone, and the search ends on the code nearest to zero offset. READY rises after the seventh falling edge of CLK from the release, and the first access may be taken on the next rising edge. calibration_cycles is the count of cycles from the release to READY in the whole-macro bench. After READY the controller stops its own clock, so the codes stay static and the controller draws leakage only.
+
+CE is gated by READY before its flop. A read or a write requested before READY is dropped, not delayed. Q is not valid from reset until the first read after READY, since the sense amplifiers fire on every calibration cycle.
+
+A column whose offset lies beyond the trim span ends at code 0 or 31, and READY rises anyway. The macro has no pin that flags such a column, but the model does (see below). The table of trim figures gives the final codes that the seeds of the CI run reached.
+
+Reset
+~~~~~
+
+Asserting RST_N again clears READY at once, so CE is ignored, and the release repeats the search. RST_N does not reach the array, so the cells keep their data, but a write that the reset cuts may be lost. No bench resets the macro a second time.
+
+Electrical figures
+------------------
+
+The tables below are made by doc/make_datasheet_tables.py from the folders of a whole signoff run. Each names the commit of its run. A cell holds the figure that the row judges at that corner, which is the worst over the row's seeds where it has them. A cell is empty where the row does not run at that corner, and reads not run where the run has no figure for it. The view says which netlist a figure comes from: extracted where the bench holds the drawn sram_column_sense (its extraction with capacitance only, the other blocks schematic with estimated wire loads), schematic where it does not, model for the model's own figure, and layout for the figures measured on the drawn GDS. The logic rows have no bench yet.
+
+The Limit column holds the specification's limits, and those of the rows marked own, which the project adds to watch the design. A row marked reported has no limit. A run whose verdict is OPEN failed only rows that stand on the list of open items at the end of this datasheet.
+
+.. include:: datasheet_figures.rst
+
+Supply power
+~~~~~~~~~~~~
+
+supply_power is the average current of VDD at typical, times VDD, over 16 writes and 16 reads that alternate at 100 MHz, after calibration. The kit buffers that drive the clock and the inputs in the bench draw from a supply of their own, so the figure is the macro's, including the charge into the 20 fF loads on Q. Idle and leakage power have not been measured.
+
+Trim and offset
+~~~~~~~~~~~~~~~
+
+The offset of a column is V(RBL) less V(REF) at the latch's trip point, just before SAE, so any charge that the switches leave unmatched is part of it. The untrimmed offset is taken at code 16 with the search's half step on, which is exactly zero trim. The span is the smaller of the two ranges from zero trim to codes 0 and 31, and the step is the threshold change from code 15 to code 16 without mismatch. The step follows the input pair's overdrive, so it is smallest at slow_cold and largest at fast_hot. The search is designed to end on the nearest code, so the offset after trim stays within half a step and the noise. The trim table gives the spread over seeds at every corner, and the plot shows each seed.
+
+.. figure:: trim_offsets.png
+   :alt: offset of each seed at zero trim and after the search, five corners
+
+   Offset of each of the 12 seeds at zero trim and after the start-up search, with the specification's limits of 6 mV, from column_trim in the CI run of commit ddcf205.
+
+Margins
+~~~~~~~
+
+The cell's hold and read static noise margins are equal by construction, since the storage nodes drive only the gate of the read stack, and read_equals_hold shows it seed by seed. The butterflies below are the 24 seeds at typical and 1.08 V. The read margin at SAE is the least difference between RBL and REF from the SAE edge until the StrongARM has resolved, in each direction, on one column without mismatch. Its design minimum of 14 mV covers the limit of the trimmed offset, three times the noise budget of 1 mV rms, and 5 mV for the latch to resolve in time.
+
+.. figure:: hold_butterfly.png
+   :alt: hold butterflies of 24 seeds at typical and 1.08 V
+
+   Hold butterflies of the 24 seeds at typical and 1.08 V, from cell_margin in the CI run of commit ddcf205.
+
+Noise
+~~~~~
+
+input_noise and input_noise_fast_hot are estimates from ngspice's .noise, not measurements. ngspice has no periodic noise analysis and its devices are silent in a transient, so we take the StrongARM's input-referred noise density with SAE high and the input pair in saturation, as while it integrates, and integrate it over the noise bandwidth of an integrator whose integration time comes from a short transient.
+
+Layout
+------
+
+Only sram_column_sense is drawn. The cell measures 10.00 by 39.35 um (393.5 um\ :sup:`2`), at the column pitch, as ``make layout`` draws it into build/layout/sram_column_sense.gds at commit ddcf205. The input pair is a common-centroid quad, the StrongARM and its input wires are mirrored about the pair's axis, and RBL and REF enter at the top as a matched pair. The cells, the decoder, the control, the write drivers and the REF load are not drawn, so the macro has no area figure yet.
+
+.. figure:: sram_column_sense_layout.png
+   :alt: layout of sram_column_sense
+
+   sram_column_sense as drawn, by layout/plot_layout.py.
+
+Using the model in a chip simulation
+------------------------------------
+
+rtl/sram16x16_model.sv holds sram16x16_model, a real-number SystemVerilog model of the macro with the top level's ports, where VDD and VREF are ``real`` inputs. It instantiates the start-up controller of rtl/sram_calibration.sv unchanged, so the two files are compiled together:
+
+.. code-block:: sh
+
+    iverilog -g2012 -o build/chip.vvp rtl/sram16x16_model.sv rtl/sram_calibration.sv chip_tb.sv
+    vvp build/chip.vvp +sram16x16_params=sram16x16_slow_cold.txt
+
+The model is connected like the macro, with the supply and the reference given as real values. VREF must be VDD less 0.15 V, as for the macro:
+
+.. code-block:: systemverilog
+
+    real vdd = 1.08;
+
+    sram16x16_model memory (
+      .CLK(clk), .RST_N(rst_n), .CE(ce), .WE(we), .A(address), .D(data_in),
+      .Q(data_out), .READY(ready), .VDD(vdd), .VREF(vdd - 0.15)
+    );
+
+The model's parameters are the cell current, the bitline capacitance, the leakage, the REF kick, the trim step, the shift of the search's half step, the delays, the StrongARM's time constant and the output delay and load. Each has a typical default in the model's file. At time zero the model reads the file named by the plusarg ``+sram16x16_params=FILE``, with one ``name value`` line per parameter, and an unknown name or a line that does not parse stops the simulation with $fatal. The model comparison is to fit these parameters at each corner from block simulations. It has no run yet, so no file of fitted parameters is given here.
+
+Each column's untrimmed offset is ``real offset_mv [0:15]`` in mV, 0 by default, and the model's file says which sign is which. A testbench may set it hierarchically before it releases RST_N, for example ``memory.offset_mv[3] = 12.5;``. The search then runs in the real controller, whose codes are ``memory.controller.trim``. ``memory.nearest_code(column)`` returns the code with the smallest trimmed residual for that column's offset, and ``memory.residual_mv(column, code)`` the residual at a code, so a bench can check that the search ended on the nearest code.
+
+``memory.railed`` has one bit per column, which goes high when the column's final code is 0 or 31, and the model prints a line starting with ``sram16x16_model: warning:`` that names the column. A railed column means that its offset lies beyond the trim span, so its reads can't be trusted. A chip simulation should fail on that line.
+
+The model follows the circuit's equations: the RWL delay, RBL falling at the cell current over the bitline capacitance, the leakage of the unselected cells, the kick on REF, each column's offset and trim step, the search, the StrongARM's resolution time against its input, and the latch and output delay into the load. As on the macro, CE is ignored until READY and Q holds its last value. It does not cover the supply current, the cells' margins, retention at low supply, setup and hold on the inputs or noise, so it gives no power figure, no hold or write failure and no timing violation.
+
+No model figure is given here. model_access_error, the model's read access against the transistors at each corner, has no run yet and reads not run in the table.
+
+What is not done
+----------------
+
+The sign-off list of open items (signoff/pending at commit ddcf205) holds these:
+
+* The real-number model and the bench that fits it to block simulations and compares its read access with the transistors were not built in that run, so model_access_error has no figure.
+* The start-up controller's own bench around the model, its reset test in Icarus and its run through the kit's OpenROAD flow were not built, so the five logic rows have no figure. The planted logic fault and the planted circuit fault that must move a figure of the model were not built either.
+* The model's timing views, its figures at each corner, are not in this datasheet.
+* The 64-word version, built from the same column with a 6-bit decoder and four REF tiles a column, is not built. column_64 checks only its kick mismatch.
+* On the schematic, a cell at three sigma below the mean gives about 16.8 uA of read current at slow_cold against the budget of 20 uA. read_access meets its limit at slow_cold without mismatch, and a read access run with mismatch has not been built.
+* The shift of the search's half step is measured at code 16 only on the extracted column. On the schematic with the earlier DAC units it moved away from half a step at codes 8 and 24.
+* In a whole-macro run at fast_hot on the schematic, the floating VGND of a row stood at 294 mV just before its RWL rose. All bits read correctly, but the delay that this adds to a read has not been measured.
+* The kit's rule deck misses two wide lines side by side and passes an N+ area that touches a tie's region anywhere. layout/rule_check.py measures both rules on the drawn column instead.
+* The whole-macro bench took more CPU time in CI than the budget plans for a run.
+* signoff labels every figure of signoff/sram16x16.toml as schematic, also those of benches that simulate the extracted column. The view column above follows the benches instead.
+
+Some figures that a chip team may expect have not been measured at all: setup and hold times of the inputs, input capacitance, idle and leakage power, the drift of the trimmed offset with temperature after calibration, and operation with a clock other than 100 MHz.
