@@ -109,7 +109,7 @@ On a write the decoder raises the write word line (WWL) of the addressed row, an
 Power-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Hold RST_N low while VDD and VREF come up. The benches keep CLK running through power-up. In reset the controller holds every column at code 16 (zero trim lies between codes 15 and 16) and keeps the columns in calibration mode, where RBL and REF are shorted to each other and sit at VREF.
+Hold RST_N low while VDD and VREF come up, and across at least one falling edge of CLK. The benches keep CLK running through power-up. In reset the controller holds every column at code 16 (zero trim lies between codes 15 and 16) and keeps the columns in calibration mode, where RBL and REF are shorted to each other and sit at VREF.
 
 The release of RST_N passes two falling-edge flops. The controller then decides one trim bit on each falling edge, the most significant first, in all 16 columns at once. Each decision compares RBL with REF while the two are shorted, so it sees the column's offset alone, and the search ends on the code nearest to zero offset. READY rises after the seventh falling edge of CLK from the release, and the first access may be taken on the next rising edge. calibration_cycles is the count of cycles from the release to READY in the whole-macro bench. After READY the controller stops its own clock, so the codes stay static and the controller draws leakage only.
 
@@ -125,7 +125,7 @@ Asserting RST_N again clears READY at once, so CE is ignored, and the release re
 Electrical figures
 ------------------
 
-The tables below are made by doc/make_datasheet_tables.py from the folders of a whole signoff run. Each names the commit of its run. A cell holds the figure that the row judges at that corner, which is the worst over the row's seeds where it has them. A cell is empty where the row does not run at that corner, and reads not run where the run has no figure for it. The view says which netlist a figure comes from: extracted where the bench holds the drawn sram_column_sense (its extraction with capacitance only, the other blocks schematic with estimated wire loads), schematic where it does not, model for the model's own figure, and layout for the figures measured on the drawn GDS. The logic rows have no bench yet.
+The tables below are made by doc/make_datasheet_tables.py from the folders of a whole signoff run. Each names the commit of its run. A cell holds the figure that the row judges at that corner, which is the worst over the row's seeds where it has them. A cell is empty where the row does not run at that corner, and reads not run where the run has no figure for it. The view says which netlist a figure comes from: extracted where the bench holds the drawn sram_column_sense (its extraction with capacitance only, the other blocks schematic with estimated wire loads), schematic where it does not, model for the model's own figure, and layout for the figures measured on the drawn GDS. The logic rows come from the controller's RTL in Icarus and from its routed layout in the stock OpenROAD flow.
 
 The Limit column holds the specification's limits, and those of the rows marked own, which the project adds to watch the design. A row marked reported has no limit. A run whose verdict is OPEN failed only rows that stand on the list of open items at the end of this datasheet.
 
@@ -192,30 +192,28 @@ The model is connected like the macro, with the supply and the reference given a
       .Q(data_out), .READY(ready), .VDD(vdd), .VREF(vdd - 0.15)
     );
 
-The model's parameters are the cell current, the bitline capacitance, the leakage, the REF kick, the trim step, the shift of the search's half step, the delays, the StrongARM's time constant and the output delay and load. Each has a typical default in the model's file. At time zero the model reads the file named by the plusarg ``+sram16x16_params=FILE``, with one ``name value`` line per parameter, and an unknown name or a line that does not parse stops the simulation with $fatal. The model comparison is to fit these parameters at each corner from block simulations. It has no run yet, so no file of fitted parameters is given here.
+The model's parameters are the cell current, the bitline capacitance, the leakage, the REF kick, the trim step, the shift of the search's half step, the delays, the StrongARM's time constant and the output delay and load. Each has a typical default in the model's file. At time zero the model reads the file named by the plusarg ``+sram16x16_params=FILE``, with one ``name value`` line per parameter, and an unknown name or a line that does not parse stops the simulation with $fatal. model_compare fits the parameters at each corner from two block decks, and a signoff run leaves the fitted file of each corner as spec/model_compare/CORNER/model_parameters.txt in its folder. That file holds no trim step or search shift, so add ``trim_step_mv`` and ``search_shift_steps`` from the figures of trim_step at the same corner of the run (spec/trim_step/CORNER/command.log gives them as step_15_16_mv and search_shift_steps). Without them the model keeps typical's.
 
 Each column's untrimmed offset is ``real offset_mv [0:15]`` in mV, 0 by default, and the model's file says which sign is which. A testbench may set it hierarchically before it releases RST_N, for example ``memory.offset_mv[3] = 12.5;``. The search then runs in the real controller, whose codes are ``memory.controller.trim``. ``memory.nearest_code(column)`` returns the code with the smallest trimmed residual for that column's offset, and ``memory.residual_mv(column, code)`` the residual at a code, so a bench can check that the search ended on the nearest code.
 
 ``memory.railed`` has one bit per column, which goes high when the column's final code is 0 or 31, and the model prints a line starting with ``sram16x16_model: warning:`` that names the column. A railed column means that its offset lies beyond the trim span, so its reads can't be trusted. A chip simulation should fail on that line.
 
-The model follows the circuit's equations: the RWL delay, RBL falling at the cell current over the bitline capacitance, the leakage of the unselected cells, the kick on REF, each column's offset and trim step, the search, the StrongARM's resolution time against its input, and the latch and output delay into the load. As on the macro, CE is ignored until READY and Q holds its last value. It does not cover the supply current, the cells' margins, retention at low supply, setup and hold on the inputs or noise, so it gives no power figure, no hold or write failure and no timing violation.
+The model follows the circuit's equations: the RWL delay, RBL falling at the cell current over the bitline capacitance, the leakage of the unselected cells, the kick on REF, each column's offset and trim step, the search, the StrongARM's resolution time against its input, and the latch and output delay into the load. As on the macro, CE is ignored until READY. Q follows the sense amplifiers in every calibration cycle, as the macro's does, and holds its last value after READY until the next read. It does not cover the supply current, the cells' margins, retention at low supply, setup and hold on the inputs or noise, so it gives no power figure, no hold or write failure and no timing violation.
 
-No model figure is given here. model_access_error, the model's read access against the transistors at each corner, has no run yet and reads not run in the table.
+model_access_error compares the model's read access with one read of the critical path on the transistors, started from a preset state of critical_read's netlist with the extracted column. The last table of the electrical figures gives both at each corner.
+
+At slow_cold the preset read gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, where critical_read, which runs three full cycles, gives 3.316 and 3.301 ns. The rising edge of the preset read is 3% slow, and we have not found why.
+
+The model also runs the records that are too long for the transistors. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the CI run of commit ddcf205, the residual after the search stays within 4.73 mV and no code rails. A column calibrated at 27 C and typical drifts by -2.63 to 2.03 mV at -40 and 105 C, and the worst residual there is -5.62 mV, at 105 C. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.13 mV at -40 C to 5.96 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 3.305 ns at slow_cold instead of 3.275 ns, and the read of a 0 stays the slower edge at 3.318 ns. doc/records/ holds the three records with the commands that made them.
 
 What is not done
 ----------------
 
-The sign-off list of open items (signoff/pending at commit ddcf205) holds these:
+The sign-off list of open items (signoff/pending) holds these:
 
-* The real-number model and the bench that fits it to block simulations and compares its read access with the transistors were not built in that run, so model_access_error has no figure.
-* The start-up controller's own bench around the model, its reset test in Icarus and its run through the kit's OpenROAD flow were not built, so the five logic rows have no figure. The planted logic fault and the planted circuit fault that must move a figure of the model were not built either.
-* The model's timing views, its figures at each corner, are not in this datasheet.
 * The 64-word version, built from the same column with a 6-bit decoder and four REF tiles a column, is not built. column_64 checks only its kick mismatch.
-* On the schematic, a cell at three sigma below the mean gives about 16.8 uA of read current at slow_cold against the budget of 20 uA. read_access meets its limit at slow_cold without mismatch, and a read access run with mismatch has not been built.
-* The shift of the search's half step is measured at code 16 only on the extracted column. On the schematic with the earlier DAC units it moved away from half a step at codes 8 and 24.
-* In a whole-macro run at fast_hot on the schematic, the floating VGND of a row stood at 294 mV just before its RWL rose. All bits read correctly, but the delay that this adds to a read has not been measured.
+* The whole-macro bench takes more CPU time in CI than the budget plans for a run, and three attempts at a shorter run failed.
 * The kit's rule deck misses two wide lines side by side and passes an N+ area that touches a tie's region anywhere. layout/rule_check.py measures both rules on the drawn column instead.
-* The whole-macro bench took more CPU time in CI than the budget plans for a run.
 * signoff labels every figure of signoff/sram16x16.toml as schematic, also those of benches that simulate the extracted column. The view column above follows the benches instead.
 
-Some figures that a chip team may expect have not been measured at all: setup and hold times of the inputs, input capacitance, idle and leakage power, the drift of the trimmed offset with temperature after calibration, and operation with a clock other than 100 MHz.
+Only sram_column_sense is drawn, so the macro has no area, no LEF and no Liberty view. The start-up logic has no LVS, since the stock flow has none on this platform. Some figures that a chip team may expect have not been measured at all: setup and hold times of the inputs, input capacitance, idle and leakage power, and operation with a clock other than 100 MHz.

@@ -158,10 +158,17 @@ def test_low_read_counts_no_bit_without_ready():
 
 def test_low_hold_holds_at_0v8():
     deck = make_benches.low_hold()
-    assert "175.0000n {0.8} 199.0000n {0.8} 203.0000n {vdd}" in deck
+    assert "15.0000n {0.8} 39.0000n {0.8} 43.0000n {vdd}" in deck
     assert deck.count(".meas tran hok") == make_benches.WORDS
-    # the first read takes the edge at 210 ns, 7 ns after the supply is back, and samples Q at 219 ns
-    assert "at=219.0000n" in deck
+    # the first read takes the edge at 50 ns, 7 ns after the supply is back, and samples Q at 59 ns
+    assert "at=59.0000n" in deck
+    # every cell starts on the other node than in the macro bench, whose writes flip every cell
+    macro = make_benches.macro()
+    for row, column in [(0, 0), (3, 7), (15, 15)]:
+        held = [line for line in deck.splitlines() if line.startswith(f".ic v(xdut.xarr.xc{row}_{column}.")]
+        flipped = [line for line in macro.splitlines() if f".xarr.xc{row}_{column}." in line and line.startswith(".ic")]
+        assert len(held) == len(flipped) == 1
+        assert held[0].split(".")[-2] != flipped[0].split(".")[-2]
 
 
 def test_read_path_holds_one_column():

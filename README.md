@@ -38,6 +38,7 @@ Only sram_column_sense is drawn. Every bench that holds it simulates its extract
 | calibration_cycles | at most 40 | 7 at each corner | 33 cycles | typical, slow_cold, fast_hot | extracted |
 | supply_power | at most 1.0 mW | 0.448 mW | 0.552 mW | typical | extracted |
 | read_access | at most 4.0 ns | 3.32 ns | 0.68 ns | slow_cold | extracted |
+| model_access_error | at most 15% | worst 2.47% | 12.53% | slow_cold, every corner | model against extracted |
 | offset_after_trim | within 6 mV | worst 3.79 mV | 2.21 mV | fast_hot, sample 12 | extracted |
 | offset_untrimmed (reported) | none | mean 2.02 mV, sigma 6.61 mV | | typical | extracted |
 | trim_span | at least 40 mV | least 46.9 mV | 6.9 mV | slow_cold, sample 7 | extracted |
@@ -46,6 +47,11 @@ Only sram_column_sense is drawn. Every bench that holds it simulates its extract
 | read_margin | at least 120 mV | worst 376 mV | 256 mV | fast_hot at 1.08 V | schematic |
 | read_equals_hold | within 2 mV | 0.001 mV | 2.0 mV | every corner | schematic |
 | read_leakage_ratio | at least 20 | 7932 | 7912 | fast_hot | schematic |
+| logic_bench | no failure | 0 | met | Icarus, 33 searches | RTL around the model |
+| logic_reset | no unknown output | 0 | met | Icarus | RTL |
+| logic_route | no violation | 0 | met | stock OpenROAD flow | routed layout |
+| logic_slack_slow | at least 0 ns | 0.275 ns (hold) | 0.275 ns | slow Liberty, 5% derate | routed layout |
+| logic_slack_fast | at least 0 ns | 0.118 ns (hold) | 0.118 ns | fast Liberty, 5% derate | routed layout |
 | write_margin (own) | at least 100 mV | worst 187 mV | 87 mV | sf_cold at 1.08 V | schematic |
 | write_time (own) | at most 1.0 ns | worst 0.41 ns | 0.59 ns | slow_cold at 1.08 V | schematic |
 | kick_mismatch_64 (own) | at most 3 mV | worst 0.59 mV | 2.41 mV | slow_cold | extracted |
@@ -72,7 +78,7 @@ signoff/column_sense.toml judges the drawn column alone. In the same CI run it e
 
 signoff's own table labels every row of signoff/sram16x16.toml as measured on the schematic, also those whose bench simulates the extracted column, so we read the view from each run's netlist. This stands on the pending list.
 
-Three planted faults are caught by signoff's faults check. search_unit_long, a search unit drawn 0.50u long instead of 0.40u, moves search_shift out of its limits. upper_ties_dropped leaves the substrate ties off the three upper VSS rails of the layout, and the own rule script then finds N+ 22.4 um from a tie.
+Four planted faults are caught by signoff's faults check. search_unit_long, a search unit drawn 0.50u long instead of 0.40u, moves search_shift out of its limits. msb_unit_wide draws the DAC's MSB units 0.28u a finger instead of 0.27u, which moves the trim step that the model takes to 8.36 mV at typical, outside trim_step_typical. upper_ties_dropped leaves the substrate ties off the three upper VSS rails of the layout, and the own rule script then finds N+ 22.4 um from a tie. last_trial_early ends the search one bit early in the controller, and logic_bench counts 270 failures, the columns that miss their nearest code.
 
 ### Drawn column
 
@@ -88,15 +94,33 @@ The trim DAC moves MOS-capacitor units of 0.27u x 0.40u between the StrongARM's 
 
 The search holds CAL closed all through calibration, so every decision sees RBL and REF shorted. When SMP and CAL opened on one edge, the race between them left about half a millivolt on the input that varied from seed to seed, and the search ended one code low in a few seeds. `make mismatch` runs column_trim at 50 seeds at slow_cold and fast_hot. Its record, doc/records/column_trim_50_seeds.txt, made on the schematic with the earlier 0.15u units before the trim benches gained 2 pF of decoupling on VREF, a shunt on every node and a largest step of 0.5 ns, gives offsets after trim from -2.14 to 2.50 mV at slow_cold and from -4.86 to 4.74 mV at fast_hot, and a least span of 49.8 mV.
 
+The search unit also adds to the common load of the two nodes, so its shift in steps moves with the code. `make trim-codes` measures it at the second trials of the search, codes 8 and 24, on the extracted column without mismatch. Its record, doc/records/trim_codes.txt, gives 0.418 to 0.442 steps at code 8 and 0.536 to 0.580 steps at code 24 over the five corners, against 0.464 to 0.513 at code 16. A trial there can therefore go the wrong way only for an offset within 0.08 steps of the midpoint between two codes, which leaves the final code at most 0.58 steps from the offset, 4.7 mV at the fast_hot step of 8.13 mV at code 24. column_trim runs the real search, so its residuals already hold this.
+
 The leakage of a row's read stacks flows through its foot, which is off in hold. A dummy driven after RWL falls lifts the floating VGND of a row just read back above ground, and the foot then cuts the summed leakage at fast_hot by 2.13 times against a grounded VGND, in the worse of the DC state and the state a read leaves. Elsewhere the cut is smaller (1.82 at typical), where the leakage is far below the read current anyway.
+
+A floating VGND that stands high when its row is read must first be pulled down by the foot. In a whole-macro run at fast_hot we saw 294 mV on one just before its RWL rose. `make vgnd-before-read` measures VGND15 at the RWL15 edge in read_path, and in read_path it already stands at 347 mV at slow_cold and 403 mV at fast_hot, so the read margin rows are taken there. Started at 0.294 V by .ic, VGND15 rises to 530 and 601 mV before the read, the margin in the read of a 1 falls by 9.3 mV (slow_cold) and 5.5 mV (fast_hot) out of 447 and 625 mV, and the StrongARM's decision time moves by less than 0.1 ps. doc/records/vgnd_before_read.txt holds both runs.
 
 ![Hold butterflies](doc/hold_butterfly.png) ![Offsets before and after trim](doc/trim_offsets.png)
 
-The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at zero trim and after the start-up search, at every corner. `make plots` draws both with doc/make_plots.py from the folder of a whole signoff run, here the CI run of commit 98d06e2, whose mismatch figures the run named above repeats.
+The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at zero trim and after the start-up search, at every corner. `make plots` draws them, the read at slow_cold in the datasheet and the datasheet's tables with doc/make_plots.py and doc/make_datasheet_tables.py from the folder of a whole signoff run, here the CI run named above.
 
 Crossings of the specification's ranges (slow and hot, fast at 1.08 V, passives against transistors) run outside CI with `make crossings`, and doc/crossings.rst gives their figures. On the extracted column the read access at slow_hot first came to 4.06 ns. A shorter last cell in the SAE delay chain brought it to 3.71 ns, and slow_hot is now a corner of signoff/sram16x16.toml for its own row read_access_slow_hot.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list.
+
+### Model
+
+rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro for chip simulations, with the macro's ports and VDD and VREF as reals. It runs the real start-up controller on decisions made from each column's offset, trim step and SRCH shift, and times a read from the RWL delay, RBL falling at the cell current over the bitline capacitance less the leakage, the SAE kicks on RBL and REF, the StrongARM's resolution time against its input and the output delay into the load on Q. A column whose code rails at 0 or 31 raises a bit of `railed` and prints a warning. doc/datasheet.rst tells how to use it.
+
+model_compare fits its parameters at each corner from two short block decks (the control with the decoder and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 42 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
+
+Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit ddcf205 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
+
+### Start-up logic
+
+sram_calibration is checked on its own by three command benches that run at one corner. logic_bench puts the controller inside the model and runs 33 searches with random offsets per column from fixed seeds, some far enough out to rail. Resets land in the middle of searches and at random phases of CLK, every other one inside the high phase after SAE, and writes and reads are issued before READY. It checks every final code against the model's nearest code, READY within 40 cycles, and that data written after READY survives each reset and search. A code next to the nearest one is accepted only where the model's SRCH shift, which is not exactly half a step, can put it. logic_reset runs the controller alone in Icarus with RST_N low from time zero and counts every unknown or high-impedance output bit after reset. A testbench must assert RST_N with an edge, or hold it low across a falling edge of CLK, because the flops reset on those events in RTL.
+
+logic_flow takes the controller through the kit's stock OpenROAD flow with the slow and fast Liberty corners in one session, the 100 MHz clock and a 5% derate (flow/). The routing tracks sit on the cells' grid, which cut the flow from 284 to about 100 CPU seconds. The flow's `make lvs` writes only that LVS is not supported on this platform, so the script stops after the final report and says so, and the logic has no LVS.
 
 ## Commands
 
@@ -107,11 +131,16 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 | `make mismatch` | column_trim at 50 seeds at slow_cold and fast_hot, about 20 minutes on 8 cores, written to doc/records/column_trim_50_seeds.txt |
 | `make crossings` | Each block's shortest bench at the crossing corners of crossings/sram16x16_crossings.toml, written to doc/records/crossings.txt |
 | `make layout` | Draws the column into build/layout/sram_column_sense.gds |
-| `make plots` | Draws the two plots from a finished signoff run (needs matplotlib) and the picture of the layout |
+| `make plots` | Draws the read at slow_cold, the trim offsets and the butterflies from a finished signoff run in build/signoff (needs matplotlib), the picture of the layout, and the datasheet's tables (COMMIT= names the run's commit when it is not HEAD) |
+| `make trim-codes` | trim_step at codes 8 and 24 at the five corners of the trim rows, written to doc/records/trim_codes.txt |
+| `make vgnd-before-read` | read_path with VGND15 measured at its RWL edge, and with VGND15 started high, written to doc/records/vgnd_before_read.txt |
+| `make model` | Compiles the model with the controller in Icarus |
+| `make model-offsets`, `make model-drift`, `make model-weak-cell` | The model's records from a signoff run (MODEL_CI_RUN, build/signoff/sram16x16 by default), written to doc/records/model_*.txt |
+| `make logic` | The three logic benches through `signoff sim` |
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit 0e467c0, .ci/run took 30 minutes on 8 cores, and the two `signoff run`s took 196 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220. The macro runs come to the 25 minutes a run that the budget plans for, and went past it in an earlier run, which stands on the pending list.
 
-Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, KLayout with IHP's PCells, Magic and Netgen (through signoff), GNU make and Python 3 with NumPy, pytest and the klayout module. The kit is found through PDK_ROOT.
+Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, KLayout with IHP's PCells, Magic and Netgen (through signoff), OpenROAD and Yosys with the stock OpenROAD flow (found through FLOW_HOME), GNU make and Python 3 with NumPy, pytest and the klayout module. The kit is found through PDK_ROOT.
 
 ## Run times
 
@@ -137,10 +166,12 @@ The macro bench holds 56 cycles: 8 for power-up, reset and calibration, 32 for t
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block. sram_array, sram_decoder, sram16x16_core and sram16x16 are typed out by spice/make_netlists.py |
-| rtl/ | The start-up controller sram_calibration.sv and its build rules |
-| benches/ | ngspice decks and the command benches column_trim, trim_step and cell_margin. macro.sp, low_hold.sp, low_read.sp, critical_read.sp and read_path.sp are typed out by benches/make_benches.py |
+| rtl/ | The start-up controller sram_calibration.sv, the real-number model sram16x16_model.sv and their build rules |
+| benches/ | ngspice decks, the command benches column_trim, trim_step, cell_margin and model_compare with the model's block decks, and the logic benches. macro.sp, low_hold.sp, low_read.sp, critical_read.sp and read_path.sp are typed out by benches/make_benches.py |
 | layout/ | The column's layout script, the own rule script and the layout picture's script |
 | signoff/ | The macro's configuration, the drawn column's configuration, the copy of the locked limits and the pending list |
 | crossings/ | The configuration of the crossing corners, run outside CI |
+| records/ | The configurations of `make trim-codes` and `make vgnd-before-read`, run outside CI |
+| flow/ | The stock OpenROAD flow's configuration and SDC for the start-up logic |
 | tests/ | Tests of our own measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | The design review table, the design failures met so far, the crossings, and in doc/records/ the records of `make mismatch` and `make crossings` |
+| doc/ | The datasheet and its generated tables, the design review table, the design failures met so far, the crossings, and in doc/records/ the records of the make targets outside CI |
