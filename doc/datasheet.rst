@@ -99,7 +99,7 @@ Q is valid within read_access of the rising edge at slow_cold, and within read_a
 .. figure:: read_waves.png
    :alt: CLK, RWL, SAE, RBL, REF and Q of column 15 in two reads at slow_cold
 
-   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop together when SAE fires, since the kick of the input pair's channel charge is common mode. Drawn by doc/make_plots.py from the waveform file of ``signoff sim signoff/sram16x16.toml critical_read --corner slow_cold -j 1 --out build/datasheet/critical_read`` on the design of commit ddcf205, whose access_ns, kick_rbl_mv and kick_ref_mv equal those of the CI run named below.
+   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop together when SAE fires, since the kick of the input pair's channel charge is common mode. Drawn by doc/make_plots.py from the waveform file that critical_read wrote at slow_cold in the clean-clone CI run of commit fb7a4f5.
 
 Write
 ~~~~~
@@ -144,7 +144,7 @@ The offset of a column is V(RBL) less V(REF) at the latch's trip point, just bef
 .. figure:: trim_offsets.png
    :alt: offset of each seed at zero trim and after the search, five corners
 
-   Offset of each of the 12 seeds at zero trim and after the start-up search, with the specification's limits of 6 mV, from column_trim in the CI run of commit ddcf205.
+   Offset of each of the 12 seeds at zero trim and after the start-up search, with the specification's limits of 6 mV, from column_trim in the clean-clone CI run of commit fb7a4f5.
 
 Margins
 ~~~~~~~
@@ -154,7 +154,7 @@ The cell's hold and read static noise margins are equal by construction, since t
 .. figure:: hold_butterfly.png
    :alt: hold butterflies of 24 seeds at typical and 1.08 V
 
-   Hold butterflies of the 24 seeds at typical and 1.08 V, from cell_margin in the CI run of commit ddcf205.
+   Hold butterflies of the 24 seeds at typical and 1.08 V, from cell_margin in the clean-clone CI run of commit fb7a4f5.
 
 Noise
 ~~~~~
@@ -164,7 +164,7 @@ input_noise and input_noise_fast_hot are estimates from ngspice's .noise, not me
 Layout
 ------
 
-Only sram_column_sense is drawn. The cell measures 10.00 by 39.35 um (393.5 um\ :sup:`2`), at the column pitch, as ``make layout`` draws it into build/layout/sram_column_sense.gds at commit ddcf205. The input pair is a common-centroid quad, the StrongARM and its input wires are mirrored about the pair's axis, and RBL and REF enter at the top as a matched pair. The cells, the decoder, the control, the write drivers and the REF load are not drawn, so the macro has no area figure yet.
+Only sram_column_sense is drawn. The cell measures 10.00 by 39.35 um (393.5 um\ :sup:`2`), at the column pitch, as ``make layout`` draws it into build/layout/sram_column_sense.gds at commit fb7a4f5. The input pair is a common-centroid quad, the StrongARM and its input wires are mirrored about the pair's axis, and RBL and REF enter at the top as a matched pair. The cells, the decoder, the control, the write drivers and the REF load are not drawn, so the macro has no area figure yet.
 
 .. figure:: sram_column_sense_layout.png
    :alt: layout of sram_column_sense
@@ -204,7 +204,7 @@ model_access_error compares the model's read access with one read of the critica
 
 At slow_cold the preset read gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, where critical_read, which runs three full cycles, gives 3.316 and 3.301 ns. The rising edge of the preset read is 3% slow, and we have not found why.
 
-The model also runs the records that are too long for the transistors. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the CI run of commit ddcf205, the residual after the search stays within 4.73 mV and no code rails. A column calibrated at 27 C and typical drifts by -2.63 to 2.03 mV at -40 and 105 C, and the worst residual there is -5.62 mV, at 105 C. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.13 mV at -40 C to 5.96 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 3.305 ns at slow_cold instead of 3.275 ns, and the read of a 0 stays the slower edge at 3.318 ns. doc/records/ holds the three records with the commands that made them.
+The model also runs the records that are too long for the transistors. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the clean-clone CI run of commit fb7a4f5, the residual after the search stays within 4.73 mV and no code rails. A column calibrated at 27 C and typical drifts by -2.63 to 2.03 mV at -40 and 105 C, and the worst residual there is -5.62 mV, at 105 C. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.13 mV at -40 C to 5.96 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 3.305 ns at slow_cold instead of 3.275 ns, and the read of a 0 stays the slower edge at 3.318 ns. doc/records/ holds the three records with the commands that made them.
 
 What is not done
 ----------------

@@ -29,7 +29,7 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
 
 ## Results
 
-Only sram_column_sense is drawn. Every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic with estimated wire loads. The view column says which netlist a figure comes from: extracted where the bench holds the drawn column, schematic where it does not. Unless a row says otherwise, a figure was made by `signoff run` in the CI run of commit 0e467c0 on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
+Only sram_column_sense is drawn. Every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic with estimated wire loads. The view column says which netlist a figure comes from: extracted where the bench holds the drawn column, schematic where it does not. Unless a row says otherwise, a figure was made by `signoff run` in the CI run of commit fb7a4f5 on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
 
 | Row | Limit | Figure | Margin | Where | View |
 |---|---|---|---|---|---|
@@ -112,9 +112,9 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro for chip simulations, with the macro's ports and VDD and VREF as reals. It runs the real start-up controller on decisions made from each column's offset, trim step and SRCH shift, and times a read from the RWL delay, RBL falling at the cell current over the bitline capacitance less the leakage, the SAE kicks on RBL and REF, the StrongARM's resolution time against its input and the output delay into the load on Q. A column whose code rails at 0 or 31 raises a bit of `railed` and prints a warning. doc/datasheet.rst tells how to use it.
 
-model_compare fits its parameters at each corner from two short block decks (the control with the decoder and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 42 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
+model_compare fits its parameters at each corner from two short block decks (the control with the decoder and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 36 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
 
-Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit ddcf205 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
+Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit fb7a4f5 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
 
 ### Start-up logic
 
@@ -138,26 +138,29 @@ logic_flow takes the controller through the kit's stock OpenROAD flow with the s
 | `make model-offsets`, `make model-drift`, `make model-weak-cell` | The model's records from a signoff run (MODEL_CI_RUN, build/signoff/sram16x16 by default), written to doc/records/model_*.txt |
 | `make logic` | The three logic benches through `signoff sim` |
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit 0e467c0, .ci/run took 30 minutes on 8 cores, and the two `signoff run`s took 196 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220. The macro runs come to the 25 minutes a run that the budget plans for, and went past it in an earlier run, which stands on the pending list.
+`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit fb7a4f5, .ci/run took 32.5 minutes on 8 cores, and both configurations ended SIGNOFF PASS. The two `signoff run`s took 202.5 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220. The CI run of the commit before it, whose low_hold still wrote every word and whose critical_read ran 6 ns longer, took 219.9 CPU minutes, with the macro runs at 25.8 to 26.6 minutes. The macro runs come to the 25 minutes a run that the budget plans for, and go past it in some runs, which stands on the pending list.
 
 Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, KLayout with IHP's PCells, Magic and Netgen (through signoff), OpenROAD and Yosys with the stock OpenROAD flow (found through FLOW_HOME), GNU make and Python 3 with NumPy, pytest and the klayout module. The kit is found through PDK_ROOT.
 
 ## Run times
 
-Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit 0e467c0, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. In the CI run of commit 98d06e2 the macro runs took 29.9 to 31.1 minutes. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked. The extracted column keeps each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
+Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit fb7a4f5, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. In the CI run of commit 98d06e2 the macro runs took 29.9 to 31.1 minutes. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked, and logic_flow's is the flow's own figure in the CI run. The extracted column keeps each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
 | macro | 24.1 to 25.1 minutes | 3 |
-| low_hold | 14.1 minutes | 1 |
-| low_read | 15.2 minutes | 1 |
-| critical_read | about 5.7 minutes | 2 |
+| low_hold | 8.6 minutes | 1 |
+| low_read | 15.9 minutes | 1 |
+| critical_read | about 5 minutes | 2 |
+| model_compare | about 2.6 minutes | 6 |
 | column_trim | about 57 seconds | 60 |
 | cell_margin | about 5 seconds | 120 |
 | trim_step | about 20 seconds | 5, and 5 more under the planted fault |
 | read_path | about 1 minute | 2 |
 | column_read (signoff/column_sense.toml) | about 66 seconds | 3 |
 | bitline_leakage, sense_noise, column_64 | under 1 minute | 6 |
+| logic_flow | 89 seconds, on two threads | 1 |
+| logic_bench, logic_reset | about 2 seconds | 2, and 1 more under the planted fault |
 
 The macro bench holds 56 cycles: 8 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check. The whole-array decks use the KLU solver, a reltol of 1e-3, the trapezoidal rule with a largest step of 200 ps, and a trtol and xtrtol of 8 (ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present). A trtol of 10 misread zeros at fast_hot. column_trim and trim_step leave out the controller's 75 output buffers of the other 15 columns, and trim_step leaves out the controller.
 
