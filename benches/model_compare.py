@@ -7,7 +7,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim_search  # noqa: E402
 from kit_cells import KitCellError, kit_cells  # noqa: E402
+from trim_search import MeasurementError  # noqa: E402
 
 CRITICAL_READ = "benches/critical_read.sp"
 CONTROL_DECK = "benches/model_control.sp"
@@ -15,7 +17,6 @@ COLUMN_DECK = "benches/model_column.sp"
 MODEL = "rtl/sram16x16_model.sv"
 CONTROLLER = "rtl/sram_calibration.sv"
 BUFFERS = ["sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8"]
-MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 ERROR_WORDS = ("error", "fatal", "aborted", "timestep too small", "singular matrix",
                "no such", "cannot open", "unable to", "failed")
 
@@ -33,34 +34,18 @@ ZERO_COLUMN = 0
 STIMULUS = {"vdd", "vddb", "vrefs", "vsclk", "vsce", "vswe", "vsa0", "vsa1", "vsa2", "vsa3"}
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def measures(text):
     """The 'name = number' lines of a simulator's output, by lower-case name.
 
-    A failed measure or a value that is not a finite number raises.
+    The trim benches' reader fails on a failed, garbled or infinite measure. A
+    measure window that misses the run, which ngspice reports as out of
+    interval or not found, fails here as well.
     """
-    found = {}
     for line in text.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith("meas") and "failed" in lowered:
+        if "out of interval" in lowered or "not found" in lowered or (lowered.startswith("meas") and "failed" in lowered):
             raise MeasurementError(f"measure failed: {line.strip()}")
-        if "out of interval" in lowered or "not found" in lowered:
-            raise MeasurementError(f"measure failed: {line.strip()}")
-        match = MEASURE.match(line)
-        if not match:
-            continue
-        name, value_text = match.group(1).lower(), match.group(2)
-        try:
-            value = float(value_text)
-        except ValueError:
-            continue
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-        found[name] = value
-    return found
+    return trim_search.measures(text.splitlines())
 
 
 def required(values, names, source):
@@ -338,26 +323,31 @@ def column_parameters(values, vdd):
 
 # the model's critical read in Icarus
 
-def model_bench(vdd, vref):
-    """Calibration with the search landing on code 16, then the read of row 15 after row 14.
-
-    Each column's offset of -0.75 steps ends the search on code 16, the
-    transistors' mid-scale code, with its residual within a quarter step.
-    """
+def bench_header(module, vdd, vref, declarations):
+    """The top of an Icarus bench around the model, with the macro's ports tied off."""
     return f"""`timescale 1ns / 1ps
-module model_critical_read;
+module {module};
   logic CLK = 1'b0, RST_N = 1'b1, CE = 1'b0, WE = 1'b0;
   logic [3:0] A = 4'd0;
   logic [15:0] D = 16'd0;
   wire [15:0] Q;
   wire READY;
   real VDD = {vdd:.6f}, VREF = {vref:.6f};
-  real edge_time, rise_time, fall_time;
+  {declarations}
 
   sram16x16_model model (.*);
 
   always #5 CLK = !CLK;
+"""
 
+
+def model_bench(vdd, vref):
+    """Calibration with the search landing on code 16, then the read of row 15 after row 14.
+
+    Each column's offset of -0.75 steps ends the search on code 16, the
+    transistors' mid-scale code, with its residual within a quarter step.
+    """
+    return bench_header("model_critical_read", vdd, vref, "real edge_time, rise_time, fall_time;") + f"""
   always @(posedge Q[{ONE_COLUMN}]) rise_time = $realtime;
   always @(negedge Q[{ZERO_COLUMN}]) fall_time = $realtime;
 
@@ -502,27 +492,9 @@ def corner_inputs(run, corner):
             "search_shift_steps": shift, "noise_uv": noise_uv}
 
 
-def offsets_bench(inputs, vdd, seeds, first_seed):
-    """The search at a corner for seeds macros of 16 columns, one line a column."""
-    return f"""`timescale 1ns / 1ps
-module model_offsets;
-  logic CLK = 1'b0, RST_N = 1'b1, CE = 1'b0, WE = 1'b0;
-  logic [3:0] A = 4'd0;
-  logic [15:0] D = 16'd0;
-  wire [15:0] Q;
-  wire READY;
-  real VDD = {vdd:.4f}, VREF = {vdd - VREF_DROP:.4f};
-  int seed = {first_seed};
-  int code;
-
-  sram16x16_model model (.*);
-
-  always #5 CLK = !CLK;
-
-  initial begin
-    #1;
-    for (int macro = 0; macro < {seeds}; macro++) begin
-      RST_N = 1'b0;
+def search_with_random_offsets(inputs):
+    """One macro's offsets and step spreads drawn from inputs, then its search up to READY."""
+    return f"""      RST_N = 1'b0;
       for (int column = 0; column < 16; column++) begin
         model.offset_mv[column] = {inputs['offset_mean_mv']:.6f} + {inputs['offset_sigma_mv']:.6f} * $dist_normal(seed, 0, 1000000) / 1.0e6;
         model.step_scale[column] = 1.0 + {inputs['step_scale_sigma']:.6f} * $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -530,7 +502,16 @@ module model_offsets;
       @(negedge CLK);
       #2 RST_N = 1'b1;
       wait (READY);
-      for (int column = 0; column < 16; column++) begin
+"""
+
+
+def offsets_bench(inputs, vdd, seeds, first_seed):
+    """The search at a corner for seeds macros of 16 columns, one line a column."""
+    return bench_header("model_offsets", vdd, vdd - VREF_DROP, f"int seed = {first_seed}, code;") + f"""
+  initial begin
+    #1;
+    for (int macro = 0; macro < {seeds}; macro++) begin
+{search_with_random_offsets(inputs)}      for (int column = 0; column < 16; column++) begin
         code = model.controller.trim[5*column +: 5];
         $display("column %0d %0d %.4f %0d %0d %.4f %0d", macro, column, model.offset_mv[column], code,
                  model.nearest_code(column), model.residual_mv(column, code), model.railed[column]);
@@ -684,34 +665,12 @@ def drift_bench(inputs, steps, vdd, seeds, first_seed):
         $display("drift {temperature:g} %0d %0d %0d %.4f", macro, column, code, model.residual_mv(column, code) + {moved:.6f});
       end""")
     calibration_step = steps[CALIBRATION_TEMPERATURE][0]
-    return f"""`timescale 1ns / 1ps
-module model_drift;
-  logic CLK = 1'b0, RST_N = 1'b1, CE = 1'b0, WE = 1'b0;
-  logic [3:0] A = 4'd0;
-  logic [15:0] D = 16'd0;
-  wire [15:0] Q;
-  wire READY;
-  real VDD = {vdd:.4f}, VREF = {vdd - VREF_DROP:.4f};
-  int seed = {first_seed};
-  int code;
-
-  sram16x16_model model (.*);
-
-  always #5 CLK = !CLK;
-
+    return bench_header("model_drift", vdd, vdd - VREF_DROP, f"int seed = {first_seed}, code;") + f"""
   initial begin
     #1;
     for (int macro = 0; macro < {seeds}; macro++) begin
-      RST_N = 1'b0;
       model.trim_step_mv = {calibration_step:.6f};
-      for (int column = 0; column < 16; column++) begin
-        model.offset_mv[column] = {inputs['offset_mean_mv']:.6f} + {inputs['offset_sigma_mv']:.6f} * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        model.step_scale[column] = 1.0 + {inputs['step_scale_sigma']:.6f} * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      end
-      @(negedge CLK);
-      #2 RST_N = 1'b1;
-      wait (READY);
-      for (int column = 0; column < 16; column++) begin
+{search_with_random_offsets(inputs)}      for (int column = 0; column < 16; column++) begin
         code = model.controller.trim[5*column +: 5];
         $display("drift {CALIBRATION_TEMPERATURE:g} %0d %0d %0d %.4f", macro, column, code, model.residual_mv(column, code));
       end

@@ -45,14 +45,19 @@ def step_figures(upper, lower, searched):
     }
 
 
-def measure(column):
-    """Trip points at codes 16 and 15 with SRCH low, then code 16 with SRCH high."""
+def threshold_16(column):
+    """Trip point at code 16 with SRCH low, the first of every run."""
     column.set_code(16)
     column.start()
-    resolution = 1e-3 * RESOLUTION_MV
     # no trip is known yet, so the first bracket takes the nominal gain
     level = 1e-3 * ZERO_MV / column_trim.NOMINAL_GAIN
-    upper = column.threshold(-level, level, MAX_STEPS, resolution)
+    return column.threshold(-level, level, MAX_STEPS, 1e-3 * RESOLUTION_MV)
+
+
+def measure(column):
+    """Trip points at codes 16 and 15 with SRCH low, then code 16 with SRCH high."""
+    upper = threshold_16(column)
+    resolution = 1e-3 * RESOLUTION_MV
     least, most = STEP_MV
     column.set_code(15)
     lower = column.threshold(*column_trim.bracket(column, upper, -most, -least), MAX_STEPS, resolution)
@@ -74,11 +79,8 @@ def measure_at(column, code):
     """
     if not 1 <= code <= 31 or code == 16:
         raise MeasurementError(f"code {code} is not one of 1 to 31 other than 16")
-    column.set_code(16)
-    column.start()
+    zero = threshold_16(column)
     resolution = 1e-3 * RESOLUTION_MV
-    level = 1e-3 * ZERO_MV / column_trim.NOMINAL_GAIN
-    zero = column.threshold(-level, level, MAX_STEPS, resolution)
     least, most = STEP_MV
     spread = column_trim.STEP_SPREAD_MV
     low, high = sorted(((code - 16) * least, (code - 16) * most))

@@ -202,9 +202,9 @@ The model follows the circuit's equations: the RWL delay, RBL falling at the cel
 
 model_access_error compares the model's read access with one read of the critical path on the transistors, started from a preset state of critical_read's netlist with the extracted column. The last table of the electrical figures gives both at each corner.
 
-At slow_cold the preset read gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, where critical_read, which runs three full cycles, gives 3.316 and 3.301 ns. The rising edge of the preset read is 3% slow, and we have not found why.
+In the CI run of commit fb7a4f5 at slow_cold, the preset read on the transistors with the extracted column gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, where critical_read, which runs three full cycles, gives 3.316 and 3.301 ns. The rising edge of the preset read is 3% slow, and we have not found why.
 
-The model also runs the records that are too long for the transistors. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the clean-clone CI run of commit fb7a4f5, the residual after the search stays within 4.73 mV and no code rails. A column calibrated at 27 C and typical drifts by -2.63 to 2.03 mV at -40 and 105 C, and the worst residual there is -5.62 mV, at 105 C. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.13 mV at -40 C to 5.96 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 3.305 ns at slow_cold instead of 3.275 ns, and the read of a 0 stays the slower edge at 3.318 ns. doc/records/ holds the three records with the commands that made them.
+The model also runs the records that are too long for the transistors, and these figures are the model's. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the clean-clone CI run of commit fb7a4f5, the residual after the search stays within 4.73 mV and no code rails. A column calibrated at 27 C and typical drifts by -2.63 to 2.03 mV at -40 and 105 C, and the worst residual there is -5.62 mV, at 105 C. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.13 mV at -40 C to 5.96 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 3.305 ns at slow_cold instead of 3.275 ns, and the read of a 0 stays the slower edge at 3.318 ns. doc/records/ holds the three records with the commands that made them.
 
 What is not done
 ----------------

@@ -45,8 +45,8 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
    * - 7
      - A column whose offset lies beyond the trim range ends on code 0 or 31 and READY rises anyway.
      - hides a failure
-     - column_trim prints the final code. The model will flag a railed code.
-     - column_trim (final_code); the model is not built yet
+     - column_trim prints the final code. The model raises a bit of railed and prints a warning for a railed code.
+     - column_trim (final_code), logic_bench (offsets far enough out to rail, checked against the model's flag)
    * - 8
      - The budgets were recomputed (access 2.8 ns, read current over leakage about 800, power about 0.3 mW).
      - budget only
@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
    * - 9
      - The trim window. At a step ratio of 2.8 from slow_cold to fast_hot, a worst-seed span of 44 mV and a residual of 5 mV can't both hold, and the search ended one code from the nearest at slow_cold, because the SRCH shift was short of half a step.
      - fails a locked row
-     - The search unit is one DAC unit of the same size on INT_REF, which is half a step, and SRCH moves the threshold by 0.487 to 0.512 steps at code 16 at every corner. Away from code 16 the shift follows the code (0.39 steps at code 8, 0.58 at code 24), which stays on the pending list. Targets with the column extracted are a worst-seed span of 43 mV and a residual of 5.3 mV, judged with 4 fF of estimated wiring on each integrating node. The untrimmed offset and the centre of the span are taken at code 16 with SRCH on, which is exactly zero trim.
+     - The search unit is one DAC unit of the same size on INT_REF, which is half a step, and SRCH moves the threshold by 0.464 to 0.513 steps at code 16 at every corner, on the extracted column in the CI run of commit fb7a4f5. Away from code 16 the shift follows the code, 0.42 to 0.44 steps at code 8 and 0.54 to 0.58 at code 24 on the extracted column (make trim-codes), which can leave a final code at most 0.58 steps from the offset. Targets with the column extracted are a worst-seed span of 43 mV and a residual of 5.3 mV, judged with 4 fF of estimated wiring on each integrating node. The untrimmed offset and the centre of the span are taken at code 16 with SRCH on, which is exactly zero trim.
      - trim_step (own row search_shift at all five corners), column_trim (rows offset_after_trim and trim_span), sense_noise at typical and fast_hot
    * - 10
      - CI time. The first cut spent about 270 CPU minutes, and the model, the logic and the faults are still to come. A machine of 2 cores would pass the 120-minute limit of a CI run.
@@ -71,12 +71,12 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - A fault in a block that the model takes its parameters from moves the model and the transistors together, and read_access barely moves for a slip in the read path, since SAE fires from the delay chain. A DAC slip is seen only by column_trim, whose rerun is costly.
      - breaks CI (a planted fault that nothing catches)
      - Own rows on short decks without mismatch watch what the model takes: the SRCH shift, the trim step at code 15 to 16 at typical, and the read margin at SAE in a read of a 1 and of a 0. Faults aim at these rows.
-     - trim_step (own rows search_shift and trim_step_typical), read_path (own rows read_margin_sae_one and read_margin_sae_zero at slow_cold and fast_hot), the fault entry search_unit_long
+     - trim_step (own rows search_shift and trim_step_typical), read_path (own rows read_margin_sae_one and read_margin_sae_zero at slow_cold and fast_hot), the fault entries search_unit_long and msb_unit_wide
    * - 12
      - A reset pulse shorter than a cycle, inside a search, could leave a stale decision for the first decision after release.
      - hides a failure (not met)
      - None. In sram_calibration the release passes two falling-edge flops, so the first decision after release comes from an SAE at code 16 a full cycle later, and a reset after READY clears READY at once and reopens the clock gate.
-     - the logic bench, which releases reset at random phases and in the middle of a search, is not built yet and stands on the pending list
+     - logic_bench, which releases reset at random phases, every other time inside the high phase after SAE, and in the middle of searches
    * - 13
      - The specification asks for LU.b and the wide-line spacing to be measured by a script of the project's own. The kit's LU.b passes a merged N+ area that touches the grown tie region anywhere, so an N+ strip 30 um long with a tie at one end passes with its far end 29 um away. The plan wrote no own script.
      - misses a requirement, hides a failure

@@ -182,3 +182,23 @@ Flow time of the start-up logic
 -------------------------------
 
 On the platform's own routing tracks the stock flow took 284 CPU seconds for the controller, 60 of them in pin access during global routing. With the tracks on the cells' grid (0.48 um across, 0.42 um up on Metal1 to Metal5) and a layer adjustment of 0.3 it takes 80 to 100 CPU seconds with the same slack.
+
+Time constant of the StrongARM from a raised VREF
+-------------------------------------------------
+
+model_compare first took the StrongARM's time constant from two reads of a 0, the second with VREF raised by 40 mV to shrink the input. At slow_cold the second read resolved faster (0.487 ns against 0.497 ns), because the higher common mode sped the latch up more than the smaller input slowed it, and the fit gave a negative time constant. The column deck now pulls RBL down with a bench current pulse at an unchanged VREF. A pulse of 4 uA for 0.3 ns still gave no slowdown, and 12 uA for 0.3 ns gives 42.8 ps at slow_cold.
+
+Block decks of the model out of step with the macro
+---------------------------------------------------
+
+The column deck first fired SAE 0.69 ns after RWL, against 0.87 ns in the macro, and the control deck fired SAE 33 ps early, because it left out the 47 fF of extracted SAE wiring of 16 columns. The column deck now times SAE from RPH by the gap that the control deck measures, and the control deck carries the wiring.
+
+Preset read of the critical path
+--------------------------------
+
+The transistor read of model_compare starts from .ic presets of every cell and output latch. With a reltol of 1e-3 it moved SAE from 2.492 to 2.553 ns and the access by about 2.5%, so it keeps the 1e-4 of the sign-off header. A .nodeset lost the latch states and source stepping took 216 to 221 s, so the deck uses .ic with noopiter, which takes the read from 149 to 118 CPU seconds. At slow_cold the preset read still gives a rising Q 0.10 ns later than critical_read does. Presetting every VGND to 0 did not change it, and we have not found the cause.
+
+CPU time with the model and the logic
+-------------------------------------
+
+With model_compare at six corners, the logic benches, the flow and two more faults, the first clean-clone CI run of the finished set took 219.9 CPU minutes in its two signoff runs, against 220. low_hold wrote every word at VDD before its hold, and critical_read ran 6 ns past its last access. low_hold now starts its cells with the data by .ic, as critical_read does, since the macro bench covers the writes, and critical_read ends at 36 ns. Every figure stayed the same, and the next run took 202.5 CPU minutes.

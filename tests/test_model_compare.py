@@ -56,9 +56,12 @@ def test_measures_reads_names_and_fails_on_a_failed_measure():
 
 
 def test_garbled_or_missing_figures_fail():
-    values = model_compare.measures("t_rwl_ns = 1.5\nt_sae_ns = garbled\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        model_compare.measures("t_rwl_ns = 1.5\nt_sae_ns = garbled\n")
+    with pytest.raises(MeasurementError, match="out of interval"):
+        model_compare.measures("t_sae_ns = 2.4\nmeas t_rph: out of interval\n")
     with pytest.raises(MeasurementError):
-        model_compare.control_parameters(values)
+        model_compare.control_parameters(model_compare.measures("t_rwl_ns = 1.5\n"))
     with pytest.raises(MeasurementError):
         model_compare.column_parameters({}, VDD)
 

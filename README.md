@@ -98,7 +98,7 @@ The search unit also adds to the common load of the two nodes, so its shift in s
 
 The leakage of a row's read stacks flows through its foot, which is off in hold. A dummy driven after RWL falls lifts the floating VGND of a row just read back above ground, and the foot then cuts the summed leakage at fast_hot by 2.13 times against a grounded VGND, in the worse of the DC state and the state a read leaves. Elsewhere the cut is smaller (1.82 at typical), where the leakage is far below the read current anyway.
 
-A floating VGND that stands high when its row is read must first be pulled down by the foot. In a whole-macro run at fast_hot we saw 294 mV on one just before its RWL rose. `make vgnd-before-read` measures VGND15 at the RWL15 edge in read_path, and in read_path it already stands at 347 mV at slow_cold and 403 mV at fast_hot, so the read margin rows are taken there. Started at 0.294 V by .ic, VGND15 rises to 530 and 601 mV before the read, the margin in the read of a 1 falls by 9.3 mV (slow_cold) and 5.5 mV (fast_hot) out of 447 and 625 mV, and the StrongARM's decision time moves by less than 0.1 ps. doc/records/vgnd_before_read.txt holds both runs.
+A floating VGND that stands high when its row is read must first be pulled down by the foot. In a whole-macro run at fast_hot we saw 294 mV on one just before its RWL rose. `make vgnd-before-read` measures VGND15 at the RWL15 edge in read_path, on the extracted column, and there it already stands at 347 mV at slow_cold and 403 mV at fast_hot, so the read margin rows are taken there. Started at 0.294 V by .ic, VGND15 rises to 530 and 601 mV before the read, the margin in the read of a 1 falls by 9.3 mV (slow_cold) and 5.5 mV (fast_hot) out of 447 and 625 mV, and the StrongARM's decision time moves by less than 0.1 ps. doc/records/vgnd_before_read.txt holds both runs.
 
 ![Hold butterflies](doc/hold_butterfly.png) ![Offsets before and after trim](doc/trim_offsets.png)
 
@@ -114,7 +114,7 @@ rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro for chi
 
 model_compare fits its parameters at each corner from two short block decks (the control with the decoder and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 36 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
 
-Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit fb7a4f5 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
+Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit fb7a4f5 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model, with the slow_cold parameters of the CI run of commit fb7a4f5, then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
 
 ### Start-up logic
 
