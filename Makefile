@@ -24,12 +24,16 @@ include rtl/model.mk
 include rtl/logic.mk
 
 # The drawn column. IHP's PCells load from KLAYOUT_PATH.
+# The PCell library writes its preprocessed modules to fixed names in the temporary
+# folder, so every build takes a folder of its own. Builds of fault copies run at once.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: build/layout/sram_column_sense.gds
 
 build/layout/sram_column_sense.gds: layout/sram_column_sense.py spice/sram_column_sense.spice
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_column_sense.py -rd output=$@
+	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+	  echo "klayout -zz -r layout/sram_column_sense.py -rd output=$@ (TMPDIR=$$scratch)" && \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_column_sense.py -rd output=$@
 
 unit: build
 	$(PYTHON) -m pytest -q tests

@@ -202,3 +202,8 @@ CPU time with the model and the logic
 -------------------------------------
 
 With model_compare at six corners, the logic benches, the flow and two more faults, the first clean-clone CI run of the finished set took 219.9 CPU minutes in its two signoff runs, against 220. low_hold wrote every word at VDD before its hold, and critical_read ran 6 ns past its last access. low_hold now starts its cells with the data by .ic, as critical_read does, since the macro bench covers the writes, and critical_read ends at 36 ns. Every figure stayed the same, and the next run took 202.5 CPU minutes.
+
+Layout builds that deleted each other's files
+---------------------------------------------
+
+A clean-clone CI run failed at random in signoff's faults check, which rebuilds the layout in several fault copies at once. The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder, so one KLayout process deleted a module that another was importing (`FileNotFoundError` on a file named after the varicap PCell, and then a failed fault build). Six builds at once sharing /tmp failed 5 times in 30, and with a temporary folder each none of 30 failed. The layout rule of the Makefile now gives every KLayout run that draws with the PCells a folder of its own through TMPDIR.
