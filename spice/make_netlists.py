@@ -10,6 +10,11 @@ HERE = Path(__file__).resolve().parent
 # Estimated wire loads from the floorplan, about 0.2 fF/um of track. A row is 16 pitches
 # of 10 um and a column 16 cell heights of 3 um.
 WIRE_FF = {"RBL": 10, "BL": 10, "BLB": 10, "WWL": 32, "RWL": 32, "VGND": 40}
+# Estimated resistance of a row wire over one cell pitch of 10 um, from the kit's typical
+# sheet resistance. WWL and RWL run on 0.2 um of Metal1 (0.110 ohm a square). VGND is
+# strapped on 1 um of Metal3 (0.088 ohm a square), since 16 cells reading at fast_hot
+# would lift the far end of a minimum Metal1 VGND about 40 mV above the foot.
+ROW_WIRE_OHMS = {"WWL": 5.5, "RWL": 5.5, "VGND": 0.88}
 
 
 def bus(name, count):
