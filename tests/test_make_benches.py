@@ -213,3 +213,41 @@ def test_read_waves_known_answer(tmp_path):
     assert waves["v(xdut.sae)"][424] == pytest.approx(1.2, abs=1e-4)
     assert waves["v(clk)"][120] == pytest.approx(0.0, abs=1e-3)
     assert waves["v(clk)"][50] == pytest.approx(1.2, abs=1e-3)
+
+
+# clock to SAE in calibration and read cycles
+
+def run_sae(tmp_path, delays):
+    """SAE pulses at known delays after the clock edges of cycles 1 to 4; cycles 1 and 2 count as calibration."""
+    points = ["0 0"]
+    for cycle, delay in delays.items():
+        rise = cycle * 10 + delay
+        points.append(f"{rise}n 0 {rise + 0.1}n 1.2 {cycle * 10 + 4.9}n 1.2 {cycle * 10 + 5}n 0")
+    deck = "\n".join(["sae delay measure check", ".param vdd=1.2",
+                      "VCLK CLK 0 pulse(0 1.2 0 100p 100p 4.9n 10n)", f"VSAE SAE 0 pwl({' '.join(points)})",
+                      "RC CLK 0 1k", "RS SAE 0 1k", ".tran 10p 48n",
+                      *make_benches.sae_delays([1, 2], [3, 4], sae="SAE"), ".end"]) + "\n"
+    path = tmp_path / "sae.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    return result.stdout + result.stderr
+
+
+def measured(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    assert found, output
+    return float(found[-1])
+
+
+@pytest.mark.parametrize("calibration, read", [((0.9, 0.6), (1.6, 2.0)), ((0.6, 0.9), (2.0, 1.6))])
+def test_sae_delay_takes_least_calibration_and_most_read(tmp_path, calibration, read):
+    output = run_sae(tmp_path, {1: calibration[0], 2: calibration[1], 3: read[0], 4: read[1]})
+    # clock crossings 50 ps after each edge, SAE crossings 50 ps after its own
+    assert measured(output, "sae_delay_cal_ns") == pytest.approx(0.6, abs=0.01)
+    assert measured(output, "sae_delay_read_ns") == pytest.approx(2.0, abs=0.01)
+
+
+def test_sae_delay_without_an_edge_fails(tmp_path):
+    output = run_sae(tmp_path, {1: 0.9, 3: 1.6, 4: 2.0})
+    assert re.search(r"^sae_delay_cal_ns\s*=\s*failed", output, re.M), output
+    assert measured(output, "sae_delay_read_ns") == pytest.approx(2.0, abs=0.01)
