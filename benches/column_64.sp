@@ -1,4 +1,4 @@
-* column_64: the column on a 64-word read bitline, SAE kick on RBL and REF
+* column_64: the column on a 64-word read bitline, SAE kick on RBL and REF in the read of a 0
 
 * supplies and reference
 VDD VDD 0 {vdd}
@@ -6,14 +6,16 @@ VSS VSS 0 0
 VREF_SRC VREF_SRC 0 {vdd-vref_drop}
 RVREF VREF_SRC VREF 1k
 
-* One calibration cycle from 10 ns at code 16 with SRCH, so both integrating
-* nodes carry equal DAC loads. SMP and CAL open at 10.5 ns, equal 1 V steps
-* reach RBL and REF through 2 fF at 11 ns, and SAE fires at 11.9 ns.
-VCAL CAL_SRC 0 pwl(0n {vdd} 10.5n {vdd} 10.6n 0 15.3n 0 15.4n {vdd})
+* One read of a 0 from 10 ns at code 16 with SRCH, so both integrating nodes
+* carry equal DAC loads. CAL stays open. PRE_B rises and SMP opens at 10.5 ns,
+* so RBL floats at its precharge level and REF at VREF, and SAE fires at 11.9 ns.
+* Equal 1 V pulses reach RBL and REF through 2 fF from 11 to 11.5 ns for their
+* capacitance, and leave both nodes where they were before SAE.
+VCAL CAL_SRC 0 0
 XBCAL CAL CAL_SRC VDD VSS sg13g2_buf_1
 VSMP SMP_SRC 0 pwl(0n {vdd} 10.5n {vdd} 10.6n 0 15.3n 0 15.4n {vdd})
 XBSMP SMP SMP_SRC VDD VSS sg13g2_buf_1
-VPRE_B PRE_B_SRC 0 {vdd}
+VPRE_B PRE_B_SRC 0 pwl(0n 0 10.5n 0 10.6n {vdd} 15.6n {vdd} 15.7n 0)
 XBPRE_B PRE_B PRE_B_SRC VDD VSS sg13g2_buf_1
 VSAE SAE_SRC 0 pwl(0n 0 11.9n 0 12n {vdd} 15n {vdd} 15.1n 0)
 XBSAE SAE SAE_SRC VDD VSS sg13g2_buf_1
@@ -23,7 +25,7 @@ VTRIM_HIGH TRIM_HIGH_SRC 0 {vdd}
 XBTRIM_HIGH TRIM_HIGH TRIM_HIGH_SRC VDD VSS sg13g2_buf_1
 VTRIM_LOW TRIM_LOW_SRC 0 0
 XBTRIM_LOW TRIM_LOW TRIM_LOW_SRC VDD VSS sg13g2_buf_1
-VSTEP STEP 0 pwl(0n 0 11n 0 11.1n 1)
+VSTEP STEP 0 pwl(0n 0 11n 0 11.1n 1 11.5n 1 11.6n 0)
 CSTEP_RBL STEP RBL 2f
 CSTEP_REF STEP REF 2f
 VIDLE IDLE_SRC 0 0
@@ -203,16 +205,16 @@ let half = vsup / 2
 let level = vsup - 0.4
 let cm = (v(xs.int_rbl) + v(xs.int_ref)) / 2
 
-* REF against RBL from the equal steps
+* REF against RBL from the rising edges of the pulses, each at its read level
 meas tran rbl_before_step find v(rbl) at=10.95n
-meas tran rbl_after_step find v(rbl) at=11.8n
+meas tran rbl_after_step find v(rbl) at=11.45n
 meas tran ref_before_step find v(ref) at=10.95n
-meas tran ref_after_step find v(ref) at=11.8n
+meas tran ref_after_step find v(ref) at=11.45n
 let cap_rbl = 2 / (rbl_after_step - rbl_before_step) - 2
 let cap_ref = 2 / (ref_after_step - ref_before_step) - 2
 let cap_ref_minus_rbl = 100 * (cap_ref - cap_rbl) / cap_rbl
 
-* SAE kick, before the latch regenerates
+* SAE kick from SAE until the latch regenerates, a fall counting positive
 meas tran sae_rise when v(sae)=$&half rise=1 from=11.8n to=12.6n
 meas tran decision when cm=$&level fall=1 from=$&sae_rise to=14.5n
 meas tran rbl_at_sae find v(rbl) at=$&sae_rise
@@ -221,14 +223,20 @@ meas tran ref_at_sae find v(ref) at=$&sae_rise
 meas tran ref_at_decision find v(ref) at=$&decision
 let kick_rbl = 1000 * (rbl_at_sae - rbl_at_decision)
 let kick_ref = 1000 * (ref_at_sae - ref_at_decision)
-let kick_mismatch = abs(kick_rbl - kick_ref)
+let kick_common = (kick_rbl + kick_ref) / 2
+let kick_differential = kick_rbl - kick_ref
+let kick_mismatch = abs(kick_differential)
+let input_at_sae = 1000 * (rbl_at_sae - ref_at_sae)
 
 echo "cap_rbl_ff = $&cap_rbl"
 echo "cap_ref_ff = $&cap_ref"
 echo "cap_ref_minus_rbl_pct = $&cap_ref_minus_rbl"
 echo "kick_rbl_mv = $&kick_rbl"
 echo "kick_ref_mv = $&kick_ref"
+echo "kick_common_mv = $&kick_common"
+echo "kick_differential_mv = $&kick_differential"
 echo "kick_mismatch_mv = $&kick_mismatch"
+echo "input_at_sae_mv = $&input_at_sae"
 .endc
 
 .end

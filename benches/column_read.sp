@@ -8,10 +8,10 @@ RVREF VREF_SRC VREF 1k
 
 * Cycles of 10 ns start at 10 ns. Cycles 1 to 10 are calibration cycles, with
 * SMP and CAL open from 0.5 ns and SAE at 1.9 ns:
-*   1  code 16, equal 1 V steps into RBL and REF through 2 fF (capacitance, kick)
+*   1  code 16, equal 1 V steps into RBL and REF through 2 fF (capacitance)
 *   2 to 9  codes 16, 15, 31 and 0, each at two inputs stepped into RBL
 *   10 code 15 with SRCH, no input
-* Cycles 11 to 13 read row 0 (a 1), row 1 (a 0) and row 0 again at code 16.
+* Cycles 11 to 13 read row 0 (a 1), row 1 (a 0, SAE kick) and row 0 again at code 16.
 VCAL CAL_SRC 0 pwl(0n {vdd} 10.5n {vdd} 10.6n 0 15.3n 0 15.4n {vdd} 20.5n {vdd} 20.6n 0 25.3n 0 25.4n {vdd} 30.5n {vdd} 30.6n 0 35.3n 0 35.4n {vdd} 40.5n {vdd} 40.6n 0 45.3n 0 45.4n {vdd} 50.5n {vdd} 50.6n 0 55.3n 0 55.4n {vdd} 60.5n {vdd} 60.6n 0 65.3n 0 65.4n {vdd} 70.5n {vdd} 70.6n 0 75.3n 0 75.4n {vdd} 80.5n {vdd} 80.6n 0 85.3n 0 85.4n {vdd} 90.5n {vdd} 90.6n 0 95.3n 0 95.4n {vdd} 100.5n {vdd} 100.6n 0 105.3n 0 105.4n {vdd} 110.5n {vdd} 110.6n 0)
 XBCAL CAL CAL_SRC VDD VSS sg13g2_buf_1
 VSMP SMP_SRC 0 pwl(0n {vdd} 10.5n {vdd} 10.6n 0 15.3n 0 15.4n {vdd} 20.5n {vdd} 20.6n 0 25.3n 0 25.4n {vdd} 30.5n {vdd} 30.6n 0 35.3n 0 35.4n {vdd} 40.5n {vdd} 40.6n 0 45.3n 0 45.4n {vdd} 50.5n {vdd} 50.6n 0 55.3n 0 55.4n {vdd} 60.5n {vdd} 60.6n 0 65.3n 0 65.4n {vdd} 70.5n {vdd} 70.6n 0 75.3n 0 75.4n {vdd} 80.5n {vdd} 80.6n 0 85.3n 0 85.4n {vdd} 90.5n {vdd} 90.6n 0 95.3n 0 95.4n {vdd} 100.5n {vdd} 100.6n 0 105.3n 0 105.4n {vdd} 110.5n {vdd} 110.6n 0 115.3n 0 115.4n {vdd} 120.5n {vdd} 120.6n 0 125.3n 0 125.4n {vdd} 130.5n {vdd} 130.6n 0 135.3n 0 135.4n {vdd})
@@ -198,14 +198,27 @@ let cap_rbl = 2 / (rbl_after_step - rbl_before_step) - 2
 let cap_ref = 2 / (ref_after_step - ref_before_step) - 2
 let cap_ref_minus_rbl = 100 * (cap_ref - cap_rbl) / cap_rbl
 
-* SAE kick, before the latch regenerates
-meas tran rbl_at_sae find v(rbl) at=$&ts1
-meas tran rbl_at_decision find v(rbl) at=$&tx1
-meas tran ref_at_sae find v(ref) at=$&ts1
-meas tran ref_at_decision find v(ref) at=$&tx1
+* SAE kick in the read of a 0 (cycle 12), from SAE until the latch regenerates.
+* RBL sits at its precharge level and REF at VREF as SMP left it, both floating,
+* so the input with the larger gate drive takes the larger kick. A fall counts
+* positive.
+meas tran tx12 when cm=$&level fall=1 from=$&ts12 to=124.5n
+meas tran rbl_at_sae find v(rbl) at=$&ts12
+meas tran rbl_at_decision find v(rbl) at=$&tx12
+meas tran ref_at_sae find v(ref) at=$&ts12
+meas tran ref_at_decision find v(ref) at=$&tx12
 let kick_rbl = 1000 * (rbl_at_sae - rbl_at_decision)
 let kick_ref = 1000 * (ref_at_sae - ref_at_decision)
-let kick_mismatch = abs(kick_rbl - kick_ref)
+let kick_common = (kick_rbl + kick_ref) / 2
+let kick_differential = kick_rbl - kick_ref
+let kick_mismatch = abs(kick_differential)
+
+* the same kick with RBL and REF both at VREF (cycle 1), for comparison
+meas tran rbl_equal_at_sae find v(rbl) at=$&ts1
+meas tran rbl_equal_at_decision find v(rbl) at=$&tx1
+meas tran ref_equal_at_sae find v(ref) at=$&ts1
+meas tran ref_equal_at_decision find v(ref) at=$&tx1
+let kick_mismatch_equal = 1000 * abs(rbl_equal_at_sae - rbl_equal_at_decision - ref_equal_at_sae + ref_equal_at_decision)
 
 * Thresholds, where y at the start of regeneration crosses zero. y is linear
 * in the input over a few steps, so two inputs per code give the crossing. This
@@ -272,7 +285,10 @@ echo "cap_ref_ff = $&cap_ref"
 echo "cap_ref_minus_rbl_pct = $&cap_ref_minus_rbl"
 echo "kick_rbl_mv = $&kick_rbl"
 echo "kick_ref_mv = $&kick_ref"
+echo "kick_common_mv = $&kick_common"
+echo "kick_differential_mv = $&kick_differential"
 echo "kick_mismatch_mv = $&kick_mismatch"
+echo "kick_mismatch_equal_mv = $&kick_mismatch_equal"
 echo "trim_step_mv = $&trim_step"
 echo "trim_step_mean_mv = $&trim_step_mean"
 echo "trim_span_mv = $&trim_span"

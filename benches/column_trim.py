@@ -13,8 +13,21 @@ PERIOD = 10.0
 HALF = PERIOD / 2
 EDGE = 0.1
 FIRST_EDGE = 3.0
-SAE_DELAY = 1.4
+# Clock edge to SAE in a calibration cycle, by corner, in ns. SAE comes from the
+# replica bitline, so each value is the delay that the macro bench prints in its
+# calibration cycles, run at that corner without mismatch (signoff sim
+# signoff/sram16x16.toml macro --corner CORNER --samples 0). Until that run is
+# made with the replica, every corner holds the delay chain's 1.4 ns.
+SAE_DELAY_NS = {
+    "typical": 1.4, "slow_cold": 1.4, "fast_hot": 1.4, "sf_cold": 1.4, "fs_hot": 1.4, "slow_hot": 1.4,
+    "fast_cold_low": 1.4, "fast_hot_low": 1.4, "slow_cold_fast_passives": 1.4, "fast_hot_slow_passives": 1.4,
+}
 STEP_DELAY = 0.3
+# In the read state the step waits for the precharge's and SMP's turn-off to settle,
+# and the kicks on RBL and REF are taken just before it. Both steps must have
+# settled for STEP_SETTLE_NS when SAE fires.
+READ_STEP_DELAY = 0.7
+STEP_SETTLE_NS = 0.2
 CALIBRATION_NS = 10.4
 RELEASE_NS = 12.5
 # Codes and steps change in the low phase, this long before the next rising edge.
@@ -36,8 +49,16 @@ STEP_MV = (2.0, 11.0)
 STEP_SPREAD_MV = 3.0
 RANGE_SKEW = 0.25
 MAX_STEPS = 9
+# The read-state trip point is sought from the trimmed one in steps of READ_STEP_MV,
+# at most READ_WALK of them, and resolves READ_RESOLUTION, coarser than the locked
+# offset's, to keep the added cycles few.
+READ_STEP_MV = 3.6
+READ_WALK = 6
+READ_RESOLUTION = 2e-3
+# a probe cycle, the walk's start and steps, then at most two bisections
+READ_TRIALS = READ_WALK + 4
 # each bisection may try both ends of its bracket after its steps
-TRIALS = 4 * (MAX_STEPS + 2)
+TRIALS = 4 * (MAX_STEPS + 2) + READ_TRIALS
 VVP = "build/rtl/sram_calibration.vvp"
 COSIM = "spice/sram_calibration_cosim.spice"
 KIT_CELLS = ["sg13g2_buf_1"]
@@ -45,6 +66,19 @@ TRIM_BITS = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 # output buffers of the controller that drive the other 15 columns
 IDLE_BUFFER = re.compile(r"^XBTRIM(\d+) .*\n", re.MULTILINE)
 IDLE_BUFFERS = 75
+
+
+def sae_delay(corner=None):
+    """SAE's delay from the rising edge at a corner, by default the run's, in ns."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasurementError("SIGNOFF_CORNER is not set, so the SAE delay is unknown")
+    if corner not in SAE_DELAY_NS:
+        raise MeasurementError(f"no SAE delay for corner {corner}")
+    delay = SAE_DELAY_NS[corner]
+    if delay < max(STEP_DELAY, READ_STEP_DELAY) + EDGE + STEP_SETTLE_NS:
+        raise MeasurementError(f"SAE at {delay} ns at {corner} comes before the bench steps settle")
+    return delay
 
 
 def rising(cycle):
@@ -81,7 +115,7 @@ def every_cycle(first, high, low, rise_at, fall_at):
     return points
 
 
-def phases(first_trial=FIRST_TRIAL_CYCLE):
+def phases(first_trial=FIRST_TRIAL_CYCLE, sae_ns=None):
     """Control levels of the column and the clock and reset of the controller.
 
     Cycle 0 reads row 0. The column then enters calibration cycles, with SMP
@@ -99,9 +133,19 @@ def phases(first_trial=FIRST_TRIAL_CYCLE):
         "PRE_B": [(0, low), (rising(0), high), (read_end + 0.3, low), (CALIBRATION_NS + 0.1, high)],
         "SMP": [(0, high)] + every_cycle(0, low, high, 0, HALF),
         "CAL": [(0, low), (CALIBRATION_NS + 0.1, high)] + every_cycle(first_trial, low, high, 0, HALF),
-        "SAE": [(0, low)] + every_cycle(0, high, low, SAE_DELAY, HALF),
+        "SAE": [(0, low)] + every_cycle(0, high, low, sae_delay() if sae_ns is None else sae_ns, HALF),
         "RWL0": [(0, low), (rising(0) + 0.5, high), (read_end, low)],
     }
+
+
+def read_phases():
+    """PRE_B and CAL in the read state, which READ_MODE selects for later trials.
+
+    CAL stays open, and PRE_B rises on the edge and falls after SMP closes, as
+    in the read of cycle 0.
+    """
+    high, low = "{vdd}", "0"
+    return {"PRE_B": [(0, low)] + every_cycle(0, high, low, 0, HALF + 0.3), "CAL": [(0, low)]}
 
 
 def smoothed(name):
@@ -114,7 +158,7 @@ def smoothed(name):
             f"XB{name} {name} {name}_IN VDDA VSS sg13g2_buf_1"]
 
 
-def deck(header, netlist, cosim, cells):
+def deck(header, netlist, cosim, cells, sae_ns=None):
     """The column with its cells and bench sources, and the controller unless cosim is None."""
     includes = [f".include {header}", f".include {netlist}"] + ([f".include {cosim}"] if cosim else [])
     lines = ["column_trim: start-up search of one column, then offset trials", *includes, cells, "",
@@ -133,9 +177,18 @@ def deck(header, netlist, cosim, cells):
              "CVREF VREF 0 2p", "",
              "* controls through kit buffers"]
     # without the controller there is no search, and trials start in cycle 2
-    for name, points in phases(FIRST_TRIAL_CYCLE if cosim else 1).items():
-        lines.append(f"V{name}_SRC {name}_SRC 0 {pwl(points)}")
+    read = read_phases()
+    for name, points in phases(FIRST_TRIAL_CYCLE if cosim else 1, sae_ns).items():
+        if name in read:
+            lines.append(f"V{name}_CALIBRATION {name}_CALIBRATION 0 {pwl(points)}")
+            lines.append(f"V{name}_READ {name}_READ 0 {pwl(read[name])}")
+            lines.append(f"B{name} {name}_SRC 0 V = V({name}_CALIBRATION) * (1 - V(READ_MODE)) "
+                         f"+ V({name}_READ) * V(READ_MODE)")
+        else:
+            lines.append(f"V{name}_SRC {name}_SRC 0 {pwl(points)}")
         lines.append(f"XB{name} {name} {name}_SRC VDDA VSS sg13g2_buf_1")
+    lines += ["* READ_MODE at 1 selects the read state's PRE_B, CAL and step",
+              "VREAD_MODE READ_MODE_SRC 0 dc 0", "RREAD_MODE READ_MODE_SRC READ_MODE 10k", "CREAD_MODE READ_MODE 0 10f"]
     if cosim:
         lines += ["", "* Trials take the code and SRCH from the controller or from bench levels, as",
                   "* SELECT says. The search leaves SELECT at 1 and every level at 0.",
@@ -168,10 +221,13 @@ def deck(header, netlist, cosim, cells):
         lines.append(f"XFOOT{row} VGND{row} {word_line} 0 0 sg13_lv_nmos w=14u l=0.13u ng=7")
         lines.append(f"CVGND{row} VGND{row} 0 40f")
     step_shape = [(0, "0")] + every_cycle(0, "1", "0", STEP_DELAY, HALF)
+    read_step_shape = [(0, "0")] + every_cycle(0, "1", "0", READ_STEP_DELAY, HALF)
     lines += ["", "* Step into the floating RBL after SMP and CAL open, at the level of STEP_LEVEL,",
               "* with a twin capacitor on REF so that both inputs carry the same load.",
-              f"VSTEP_SHAPE STEP_SHAPE 0 {pwl(step_shape)}", "VSTEP_LEVEL STEP_LEVEL 0 dc 0",
-              "BSTEP STEP 0 V = V(STEP_SHAPE) * V(STEP_LEVEL)",
+              f"VSTEP_SHAPE STEP_SHAPE 0 {pwl(step_shape)}",
+              f"VSTEP_SHAPE_READ STEP_SHAPE_READ 0 {pwl(read_step_shape)}", "VSTEP_LEVEL STEP_LEVEL 0 dc 0",
+              "BSTEP STEP 0 V = V(STEP_LEVEL) * (V(STEP_SHAPE) * (1 - V(READ_MODE)) "
+              "+ V(STEP_SHAPE_READ) * V(READ_MODE))",
               "CSTEP STEP RBL 2f", "CSTEP_REF 0 REF 2f", ""]
     lines.append("* every cell holds a 1, so row 0 discharges RBL and the others leak most")
     lines.append(".ic " + " ".join(f"v(xc{row}.q)={{vdd}} v(xc{row}.qb)=0" for row in range(16)))
@@ -190,14 +246,18 @@ class Column:
     controller, the mismatch and the cycle history of the search.
     """
 
-    def __init__(self, session, vdd, first_cycle=FIRST_TRIAL_CYCLE, trials=TRIALS):
+    def __init__(self, session, vdd, first_cycle=FIRST_TRIAL_CYCLE, trials=TRIALS, sae_ns=None):
         self.session = session
         self.vdd = vdd
+        self.sae_ns = sae_delay() if sae_ns is None else sae_ns
         self.cycle = first_cycle
         self.trials = 0
         self.limit = trials
         self.started = False
         self.record = []
+        self.read_state = False
+        self.read_record = []
+        self.kicks = []
 
     def level(self, values, name):
         if name.lower() not in values:
@@ -257,26 +317,53 @@ class Column:
             commands.append(f"alter v{name.lower()}_level dc={value}")
         self.session.run(commands)
 
+    def enter_read_state(self):
+        """Read state from the next trial on: CAL open, PRE_B and the step as in a read."""
+        if self.read_state:
+            raise MeasurementError("the column is in the read state already")
+        self.session.run(["alter vread_mode dc=1"])
+        self.read_state = True
+
     def trial(self, level):
-        """One cycle: the input just before SAE and the decision it gave."""
+        """One cycle: the input just before SAE and the decision it gave.
+
+        In the read state it also records the kicks of the precharge on RBL and
+        of SMP on REF, each the change in mV from just before the edge to just
+        before the step, a rise counting positive.
+        """
         if self.trials == self.limit:
             raise MeasurementError(f"more than {self.limit} trials")
         edge = rising(self.cycle)
         self.trials += 1
         self.cycle += 1
-        lines = self.session.run([
+        commands = [
             f"alter vstep_level dc={level:.6f}", "delete all",
             f"stop when time > {rising(self.cycle) - SETUP_NS:.3f}n", "resume",
             "let vin = v(rbl) - v(ref)",
-            f"meas tran vin_sense find vin at={edge + SAE_DELAY:.3f}n",
+            f"meas tran vin_sense find vin at={edge + self.sae_ns:.3f}n",
             f"meas tran dec_after find v(dec) at={edge + HALF - 0.2:.3f}n",
-            f"meas tran q_after find v(q) at={edge + HALF - 0.2:.3f}n"])
+            f"meas tran q_after find v(q) at={edge + HALF - 0.2:.3f}n"]
+        if self.read_state:
+            commands += [f"meas tran rbl_precharged find v(rbl) at={edge - 0.05:.3f}n",
+                         f"meas tran rbl_released find v(rbl) at={edge + READ_STEP_DELAY:.3f}n",
+                         f"meas tran ref_sampling find v(ref) at={edge - 0.05:.3f}n",
+                         f"meas tran ref_sampled find v(ref) at={edge + READ_STEP_DELAY:.3f}n"]
+        lines = self.session.run(commands)
         vin = trim_search.measure(lines, "vin_sense")
         decision = trim_search.logic_level(trim_search.measure(lines, "dec_after"), self.vdd, "DEC")
         complement = trim_search.logic_level(trim_search.measure(lines, "q_after"), self.vdd, "Q")
         if decision == complement:
             raise MeasurementError("DEC and Q agree after SAE")
-        self.record.append((level, vin))
+        if self.read_state:
+            values = trim_search.measures(lines)
+            for name in ("rbl_precharged", "rbl_released", "ref_sampling", "ref_sampled"):
+                if name not in values:
+                    raise MeasurementError(f"ngspice printed no {name}")
+            self.kicks.append((1e3 * (values["rbl_released"] - values["rbl_precharged"]),
+                               1e3 * (values["ref_sampled"] - values["ref_sampling"])))
+            self.read_record.append((level, vin))
+        else:
+            self.record.append((level, vin))
         return decision, vin
 
     def threshold(self, low, high, steps, resolution):
@@ -323,6 +410,27 @@ def offsets(column, final):
         trips[0] = column.threshold(*bracket(column, zero, -(1 + RANGE_SKEW) * upper,
                                              -(1 - RANGE_SKEW) * upper), MAX_STEPS, SPAN_RESOLUTION)
     return {code: vin for code, (vin, _) in trips.items()}, zero[0]
+
+
+def read_offset(column, trimmed):
+    """Trip point, precharge kick and REF's sampling kick in the read state, in mV.
+
+    The first read-state cycle opens CAL only in its low phase, so it serves
+    to aim the walk from the trimmed trip point and counts for nothing else.
+    Its input at level 0 gives the read state's input at any level through the
+    gain of the calibration trials. The kicks come from the cycle after it.
+    """
+    gain = column.gain()
+    column.set_code(None)
+    column.enter_read_state()
+    _, probe = column.trial(0.0)
+    start = (trimmed - probe) / gain
+    trip, _ = trim_search.walk(column.trial, start, 1e-3 * READ_STEP_MV / gain, READ_WALK,
+                               READ_RESOLUTION)
+    if len(column.kicks) < 2:
+        raise MeasurementError("no read-state trial after the probe")
+    precharge, sample = column.kicks[1]
+    return {"offset_read_mv": 1e3 * trip, "precharge_kick_rbl_mv": precharge, "sample_kick_ref_mv": sample}
 
 
 def fail(message):
@@ -387,7 +495,9 @@ def main():
         session, vdd = open_session("column_trim")
         column = Column(session, vdd)
         final = column.search()
-        figures = trim_search.trim_figures(*offsets(column, final), final)
+        thresholds, zero = offsets(column, final)
+        figures = trim_search.trim_figures(thresholds, zero, final)
+        figures.update(read_offset(column, thresholds[final]))
     except (OSError, MeasurementError, KitCellError) as error:
         fail(str(error))
     finally:

@@ -6,6 +6,7 @@ import threading
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 ERROR_WORDS = ("error", "fatal", "aborted", "timestep too small", "singular matrix",
                "no such", "failed to", "cannot open", "mismatched", "unable to")
+MAX_HALVINGS = 16
 
 
 class MeasurementError(Exception):
@@ -108,6 +109,57 @@ def bisect(trial, low, high, steps, resolution=None):
     if resolution is not None and above_vin - below_vin > resolution:
         raise MeasurementError(f"bisection ended {1e3 * (above_vin - below_vin):.2f} mV wide, "
                                f"over its resolution of {1e3 * resolution:.2f} mV")
+    return 0.5 * (below_vin + above_vin), 0.5 * (below + above)
+
+
+def walk(trial, start, step, limit, resolution):
+    """Trip point by steps from start until the decision turns, then bisection.
+
+    trial is as for bisect. We step away from start in the direction that its
+    decision points to, at most limit times, and bisect the last step down to
+    the resolution. The result is the mean of the two inputs that end closest
+    on either side, with the mean of their levels.
+    """
+    if not step > 0 or limit < 1:
+        raise MeasurementError("a walk needs a positive step and at least one of them")
+    if not resolution > 0:
+        raise MeasurementError("a resolution must be positive")
+    tried = {}
+
+    def run(level):
+        decision, vin = trial(level)
+        tried[level] = vin
+        inputs = [tried[key] for key in sorted(tried)]
+        if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+            raise MeasurementError("the input does not rise with the bench level")
+        return decision, vin
+
+    first, vin = run(start)
+    direction = -1 if first else 1
+    last = (start, vin)
+    for _ in range(limit):
+        level = last[0] + direction * step
+        decision, vin = run(level)
+        if decision != first:
+            break
+        last = (level, vin)
+    else:
+        side = "below" if first else "above"
+        raise MeasurementError(f"no trip point within {limit} steps {side} the start, "
+                               f"input {1e3 * last[1]:.1f} mV at the last")
+    (below, below_vin), (above, above_vin) = sorted([last, (level, vin)])
+    halvings = 0
+    while above_vin - below_vin > resolution:
+        if halvings == MAX_HALVINGS:
+            raise MeasurementError(f"walk still {1e3 * (above_vin - below_vin):.2f} mV wide after "
+                                   f"{MAX_HALVINGS} halvings, over its resolution of {1e3 * resolution:.2f} mV")
+        halvings += 1
+        middle = 0.5 * (below + above)
+        decision, vin = run(middle)
+        if decision:
+            above, above_vin = middle, vin
+        else:
+            below, below_vin = middle, vin
     return 0.5 * (below_vin + above_vin), 0.5 * (below + above)
 
 
