@@ -49,100 +49,131 @@ XROW28 sel wph rph wwl28 rwl28 vgnd28 vdd 0 sram_row_driver
 XROW29 sel wph rph wwl29 rwl29 vgnd29 vdd 0 sram_row_driver
 XROW30 sel wph rph wwl30 rwl30 vgnd30 vdd 0 sram_row_driver
 
-* word line and VGND wire loads
-CWWL0 wwl0 0 32f
-CRWL0 rwl0 0 32f
-CVGND0 vgnd0 0 40f
-CWWL1 wwl1 0 32f
-CRWL1 rwl1 0 32f
-CVGND1 vgnd1 0 40f
-CWWL2 wwl2 0 32f
-CRWL2 rwl2 0 32f
-CVGND2 vgnd2 0 40f
-CWWL3 wwl3 0 32f
-CRWL3 rwl3 0 32f
-CVGND3 vgnd3 0 40f
-CWWL4 wwl4 0 32f
-CRWL4 rwl4 0 32f
-CVGND4 vgnd4 0 40f
-CWWL5 wwl5 0 32f
-CRWL5 rwl5 0 32f
-CVGND5 vgnd5 0 40f
-CWWL6 wwl6 0 32f
-CRWL6 rwl6 0 32f
-CVGND6 vgnd6 0 40f
-CWWL7 wwl7 0 32f
-CRWL7 rwl7 0 32f
-CVGND7 vgnd7 0 40f
-CWWL8 wwl8 0 32f
-CRWL8 rwl8 0 32f
-CVGND8 vgnd8 0 40f
-CWWL9 wwl9 0 32f
-CRWL9 rwl9 0 32f
-CVGND9 vgnd9 0 40f
-CWWL10 wwl10 0 32f
-CRWL10 rwl10 0 32f
-CVGND10 vgnd10 0 40f
-CWWL11 wwl11 0 32f
-CRWL11 rwl11 0 32f
-CVGND11 vgnd11 0 40f
-CWWL12 wwl12 0 32f
-CRWL12 rwl12 0 32f
-CVGND12 vgnd12 0 40f
-CWWL13 wwl13 0 32f
-CRWL13 rwl13 0 32f
-CVGND13 vgnd13 0 40f
-CWWL14 wwl14 0 32f
-CRWL14 rwl14 0 32f
-CVGND14 vgnd14 0 40f
-CWWL15 wwl15 0 32f
-CRWL15 rwl15 0 32f
-CVGND15 vgnd15 0 40f
-CWWL16 wwl16 0 32f
-CRWL16 rwl16 0 32f
-CVGND16 vgnd16 0 40f
-CWWL17 wwl17 0 32f
-CRWL17 rwl17 0 32f
-CVGND17 vgnd17 0 40f
-CWWL18 wwl18 0 32f
-CRWL18 rwl18 0 32f
-CVGND18 vgnd18 0 40f
-CWWL19 wwl19 0 32f
-CRWL19 rwl19 0 32f
-CVGND19 vgnd19 0 40f
-CWWL20 wwl20 0 32f
-CRWL20 rwl20 0 32f
-CVGND20 vgnd20 0 40f
-CWWL21 wwl21 0 32f
-CRWL21 rwl21 0 32f
-CVGND21 vgnd21 0 40f
-CWWL22 wwl22 0 32f
-CRWL22 rwl22 0 32f
-CVGND22 vgnd22 0 40f
-CWWL23 wwl23 0 32f
-CRWL23 rwl23 0 32f
-CVGND23 vgnd23 0 40f
-CWWL24 wwl24 0 32f
-CRWL24 rwl24 0 32f
-CVGND24 vgnd24 0 40f
-CWWL25 wwl25 0 32f
-CRWL25 rwl25 0 32f
-CVGND25 vgnd25 0 40f
-CWWL26 wwl26 0 32f
-CRWL26 rwl26 0 32f
-CVGND26 vgnd26 0 40f
-CWWL27 wwl27 0 32f
-CRWL27 rwl27 0 32f
-CVGND27 vgnd27 0 40f
-CWWL28 wwl28 0 32f
-CRWL28 rwl28 0 32f
-CVGND28 vgnd28 0 40f
-CWWL29 wwl29 0 32f
-CRWL29 rwl29 0 32f
-CVGND29 vgnd29 0 40f
-CWWL30 wwl30 0 32f
-CRWL30 rwl30 0 32f
-CVGND30 vgnd30 0 40f
+* Row wires as sram_array carries them, one segment a cell pitch from the row driver to
+* column 15, the far end. The read cell sits there, where VGND rises most. The resistances are ROW_WIRE_OHMS
+* and the capacitances the row wires' WIRE_FF over 16 in spice/make_netlists.py.
+.param word_line_ohms=5.5 vgnd_ohms=0.88 word_line_ff=2 vgnd_ff=2.5
+.subckt row_wire NEAR T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 ohms=1 ff=1
+R0 NEAR T0 {ohms}
+C0 T0 0 {ff*1e-15}
+R1 T0 T1 {ohms}
+C1 T1 0 {ff*1e-15}
+R2 T1 T2 {ohms}
+C2 T2 0 {ff*1e-15}
+R3 T2 T3 {ohms}
+C3 T3 0 {ff*1e-15}
+R4 T3 T4 {ohms}
+C4 T4 0 {ff*1e-15}
+R5 T4 T5 {ohms}
+C5 T5 0 {ff*1e-15}
+R6 T5 T6 {ohms}
+C6 T6 0 {ff*1e-15}
+R7 T6 T7 {ohms}
+C7 T7 0 {ff*1e-15}
+R8 T7 T8 {ohms}
+C8 T8 0 {ff*1e-15}
+R9 T8 T9 {ohms}
+C9 T9 0 {ff*1e-15}
+R10 T9 T10 {ohms}
+C10 T10 0 {ff*1e-15}
+R11 T10 T11 {ohms}
+C11 T11 0 {ff*1e-15}
+R12 T11 T12 {ohms}
+C12 T12 0 {ff*1e-15}
+R13 T12 T13 {ohms}
+C13 T13 0 {ff*1e-15}
+R14 T13 T14 {ohms}
+C14 T14 0 {ff*1e-15}
+R15 T14 T15 {ohms}
+C15 T15 0 {ff*1e-15}
+.ends row_wire
+
+* Columns 0 to 14 of the read row store 1 on RBLs held at VDD, the largest VGND rise.
+.subckt read_row WWL RWL VGND WWL_FAR RWL_FAR VGND_FAR RBL VDD VSS
+XWWL WWL W0 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 WWL_FAR row_wire ohms={word_line_ohms} ff={word_line_ff}
+XRWL RWL R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 RWL_FAR row_wire ohms={word_line_ohms} ff={word_line_ff}
+XVGND VGND G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 G14 VGND_FAR row_wire ohms={vgnd_ohms} ff={vgnd_ff}
+XC0 W0 R0 VDD VDD RBL G0 VDD VSS sram_bitcell
+XC1 W1 R1 VDD VDD RBL G1 VDD VSS sram_bitcell
+XC2 W2 R2 VDD VDD RBL G2 VDD VSS sram_bitcell
+XC3 W3 R3 VDD VDD RBL G3 VDD VSS sram_bitcell
+XC4 W4 R4 VDD VDD RBL G4 VDD VSS sram_bitcell
+XC5 W5 R5 VDD VDD RBL G5 VDD VSS sram_bitcell
+XC6 W6 R6 VDD VDD RBL G6 VDD VSS sram_bitcell
+XC7 W7 R7 VDD VDD RBL G7 VDD VSS sram_bitcell
+XC8 W8 R8 VDD VDD RBL G8 VDD VSS sram_bitcell
+XC9 W9 R9 VDD VDD RBL G9 VDD VSS sram_bitcell
+XC10 W10 R10 VDD VDD RBL G10 VDD VSS sram_bitcell
+XC11 W11 R11 VDD VDD RBL G11 VDD VSS sram_bitcell
+XC12 W12 R12 VDD VDD RBL G12 VDD VSS sram_bitcell
+XC13 W13 R13 VDD VDD RBL G13 VDD VSS sram_bitcell
+XC14 W14 R14 VDD VDD RBL G14 VDD VSS sram_bitcell
+.ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0 v(xc4.q)={vdd} v(xc4.qb)=0
+.ic v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0 v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)={vdd} v(xc9.qb)=0
+.ic v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)={vdd} v(xc11.qb)=0 v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)={vdd} v(xc14.qb)=0
+.ends read_row
+
+* Columns 1 to 15 of an unselected row store 0, on precharged RBLs. Storing 1, their
+* RA devices would feed the row's VGND from RBL and float it higher, so 0 is the worst data.
+* The measured cell taps column 0, beside the row driver, where RWL's fall kicks VGND
+* hardest. Its 15 cells storing 1 leaked 5.46 nA after the read there against 5.41 nA at
+* column 15, and 6.64 nA in the DC state at both (bitline_leakage at fast_hot, signoff sim
+* run while working).
+.subckt unselected_row WWL RWL VGND WWL_NEAR RWL_NEAR VGND_NEAR RBL VDD VSS
+XWWL WWL WWL_NEAR W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15 row_wire ohms={word_line_ohms} ff={word_line_ff}
+XRWL RWL RWL_NEAR R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 row_wire ohms={word_line_ohms} ff={word_line_ff}
+XVGND VGND VGND_NEAR G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 G14 G15 row_wire ohms={vgnd_ohms} ff={vgnd_ff}
+XC1 W1 R1 VDD VDD RBL G1 VDD VSS sram_bitcell
+XC2 W2 R2 VDD VDD RBL G2 VDD VSS sram_bitcell
+XC3 W3 R3 VDD VDD RBL G3 VDD VSS sram_bitcell
+XC4 W4 R4 VDD VDD RBL G4 VDD VSS sram_bitcell
+XC5 W5 R5 VDD VDD RBL G5 VDD VSS sram_bitcell
+XC6 W6 R6 VDD VDD RBL G6 VDD VSS sram_bitcell
+XC7 W7 R7 VDD VDD RBL G7 VDD VSS sram_bitcell
+XC8 W8 R8 VDD VDD RBL G8 VDD VSS sram_bitcell
+XC9 W9 R9 VDD VDD RBL G9 VDD VSS sram_bitcell
+XC10 W10 R10 VDD VDD RBL G10 VDD VSS sram_bitcell
+XC11 W11 R11 VDD VDD RBL G11 VDD VSS sram_bitcell
+XC12 W12 R12 VDD VDD RBL G12 VDD VSS sram_bitcell
+XC13 W13 R13 VDD VDD RBL G13 VDD VSS sram_bitcell
+XC14 W14 R14 VDD VDD RBL G14 VDD VSS sram_bitcell
+XC15 W15 R15 VDD VDD RBL G15 VDD VSS sram_bitcell
+.ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd} v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)=0 v(xc5.qb)={vdd}
+.ic v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)=0 v(xc7.qb)={vdd} v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)=0 v(xc10.qb)={vdd}
+.ic v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)=0 v(xc12.qb)={vdd} v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)=0 v(xc15.qb)={vdd}
+.ends unselected_row
+
+XREADROW wwl0 rwl0 vgnd0 wwl0_far rwl0_far vgnd0_far rbl_other vdd 0 read_row
+XREST1 wwl1 rwl1 vgnd1 wwl1_near rwl1_near vgnd1_near rbl_other vdd 0 unselected_row
+XREST2 wwl2 rwl2 vgnd2 wwl2_near rwl2_near vgnd2_near rbl_other vdd 0 unselected_row
+XREST3 wwl3 rwl3 vgnd3 wwl3_near rwl3_near vgnd3_near rbl_other vdd 0 unselected_row
+XREST4 wwl4 rwl4 vgnd4 wwl4_near rwl4_near vgnd4_near rbl_other vdd 0 unselected_row
+XREST5 wwl5 rwl5 vgnd5 wwl5_near rwl5_near vgnd5_near rbl_other vdd 0 unselected_row
+XREST6 wwl6 rwl6 vgnd6 wwl6_near rwl6_near vgnd6_near rbl_other vdd 0 unselected_row
+XREST7 wwl7 rwl7 vgnd7 wwl7_near rwl7_near vgnd7_near rbl_other vdd 0 unselected_row
+XREST8 wwl8 rwl8 vgnd8 wwl8_near rwl8_near vgnd8_near rbl_other vdd 0 unselected_row
+XREST9 wwl9 rwl9 vgnd9 wwl9_near rwl9_near vgnd9_near rbl_other vdd 0 unselected_row
+XREST10 wwl10 rwl10 vgnd10 wwl10_near rwl10_near vgnd10_near rbl_other vdd 0 unselected_row
+XREST11 wwl11 rwl11 vgnd11 wwl11_near rwl11_near vgnd11_near rbl_other vdd 0 unselected_row
+XREST12 wwl12 rwl12 vgnd12 wwl12_near rwl12_near vgnd12_near rbl_other vdd 0 unselected_row
+XREST13 wwl13 rwl13 vgnd13 wwl13_near rwl13_near vgnd13_near rbl_other vdd 0 unselected_row
+XREST14 wwl14 rwl14 vgnd14 wwl14_near rwl14_near vgnd14_near rbl_other vdd 0 unselected_row
+XREST15 wwl15 rwl15 vgnd15 wwl15_near rwl15_near vgnd15_near rbl_other vdd 0 unselected_row
+XREST16 wwl16 rwl16 vgnd16 wwl16_near rwl16_near vgnd16_near rbl_other vdd 0 unselected_row
+XREST17 wwl17 rwl17 vgnd17 wwl17_near rwl17_near vgnd17_near rbl_other vdd 0 unselected_row
+XREST18 wwl18 rwl18 vgnd18 wwl18_near rwl18_near vgnd18_near rbl_other vdd 0 unselected_row
+XREST19 wwl19 rwl19 vgnd19 wwl19_near rwl19_near vgnd19_near rbl_other vdd 0 unselected_row
+XREST20 wwl20 rwl20 vgnd20 wwl20_near rwl20_near vgnd20_near rbl_other vdd 0 unselected_row
+XREST21 wwl21 rwl21 vgnd21 wwl21_near rwl21_near vgnd21_near rbl_other vdd 0 unselected_row
+XREST22 wwl22 rwl22 vgnd22 wwl22_near rwl22_near vgnd22_near rbl_other vdd 0 unselected_row
+XREST23 wwl23 rwl23 vgnd23 wwl23_near rwl23_near vgnd23_near rbl_other vdd 0 unselected_row
+XREST24 wwl24 rwl24 vgnd24 wwl24_near rwl24_near vgnd24_near rbl_other vdd 0 unselected_row
+XREST25 wwl25 rwl25 vgnd25 wwl25_near rwl25_near vgnd25_near rbl_other vdd 0 unselected_row
+XREST26 wwl26 rwl26 vgnd26 wwl26_near rwl26_near vgnd26_near rbl_other vdd 0 unselected_row
+XREST27 wwl27 rwl27 vgnd27 wwl27_near rwl27_near vgnd27_near rbl_other vdd 0 unselected_row
+XREST28 wwl28 rwl28 vgnd28 wwl28_near rwl28_near vgnd28_near rbl_other vdd 0 unselected_row
+XREST29 wwl29 rwl29 vgnd29 wwl29_near rwl29_near vgnd29_near rbl_other vdd 0 unselected_row
+XREST30 wwl30 rwl30 vgnd30 wwl30_near rwl30_near vgnd30_near rbl_other vdd 0 unselected_row
 
 * measured column, BL and BLB held high by its write driver
 XWRITE d wph bl blb vdd 0 sram_write_driver
@@ -159,156 +190,84 @@ VONESGROUNDED rbl rbl_ones_grounded 0
 VZEROSGROUNDED rbl rbl_zeros_grounded 0
 
 * the read cell stores 1 and discharges RBL
-XC0_0 wwl0 rwl0 bl blb rbl_selected vgnd0 vdd 0 sram_bitcell
+XC0_0 wwl0_far rwl0_far bl blb rbl_selected vgnd0_far vdd 0 sram_bitcell
 * unselected cells storing 1, RD on and RA alone holding off RBL
-XC1_0 wwl1 rwl1 bl blb rbl_ones vgnd1 vdd 0 sram_bitcell
-XC2_0 wwl2 rwl2 bl blb rbl_ones vgnd2 vdd 0 sram_bitcell
-XC3_0 wwl3 rwl3 bl blb rbl_ones vgnd3 vdd 0 sram_bitcell
-XC4_0 wwl4 rwl4 bl blb rbl_ones vgnd4 vdd 0 sram_bitcell
-XC5_0 wwl5 rwl5 bl blb rbl_ones vgnd5 vdd 0 sram_bitcell
-XC6_0 wwl6 rwl6 bl blb rbl_ones vgnd6 vdd 0 sram_bitcell
-XC7_0 wwl7 rwl7 bl blb rbl_ones vgnd7 vdd 0 sram_bitcell
-XC8_0 wwl8 rwl8 bl blb rbl_ones vgnd8 vdd 0 sram_bitcell
-XC9_0 wwl9 rwl9 bl blb rbl_ones vgnd9 vdd 0 sram_bitcell
-XC10_0 wwl10 rwl10 bl blb rbl_ones vgnd10 vdd 0 sram_bitcell
-XC11_0 wwl11 rwl11 bl blb rbl_ones vgnd11 vdd 0 sram_bitcell
-XC12_0 wwl12 rwl12 bl blb rbl_ones vgnd12 vdd 0 sram_bitcell
-XC13_0 wwl13 rwl13 bl blb rbl_ones vgnd13 vdd 0 sram_bitcell
-XC14_0 wwl14 rwl14 bl blb rbl_ones vgnd14 vdd 0 sram_bitcell
-XC15_0 wwl15 rwl15 bl blb rbl_ones vgnd15 vdd 0 sram_bitcell
+XC1_0 wwl1_near rwl1_near bl blb rbl_ones vgnd1_near vdd 0 sram_bitcell
+XC2_0 wwl2_near rwl2_near bl blb rbl_ones vgnd2_near vdd 0 sram_bitcell
+XC3_0 wwl3_near rwl3_near bl blb rbl_ones vgnd3_near vdd 0 sram_bitcell
+XC4_0 wwl4_near rwl4_near bl blb rbl_ones vgnd4_near vdd 0 sram_bitcell
+XC5_0 wwl5_near rwl5_near bl blb rbl_ones vgnd5_near vdd 0 sram_bitcell
+XC6_0 wwl6_near rwl6_near bl blb rbl_ones vgnd6_near vdd 0 sram_bitcell
+XC7_0 wwl7_near rwl7_near bl blb rbl_ones vgnd7_near vdd 0 sram_bitcell
+XC8_0 wwl8_near rwl8_near bl blb rbl_ones vgnd8_near vdd 0 sram_bitcell
+XC9_0 wwl9_near rwl9_near bl blb rbl_ones vgnd9_near vdd 0 sram_bitcell
+XC10_0 wwl10_near rwl10_near bl blb rbl_ones vgnd10_near vdd 0 sram_bitcell
+XC11_0 wwl11_near rwl11_near bl blb rbl_ones vgnd11_near vdd 0 sram_bitcell
+XC12_0 wwl12_near rwl12_near bl blb rbl_ones vgnd12_near vdd 0 sram_bitcell
+XC13_0 wwl13_near rwl13_near bl blb rbl_ones vgnd13_near vdd 0 sram_bitcell
+XC14_0 wwl14_near rwl14_near bl blb rbl_ones vgnd14_near vdd 0 sram_bitcell
+XC15_0 wwl15_near rwl15_near bl blb rbl_ones vgnd15_near vdd 0 sram_bitcell
 * unselected cells storing 0, RA and RD both off
-XC16_0 wwl16 rwl16 bl blb rbl_zeros vgnd16 vdd 0 sram_bitcell
-XC17_0 wwl17 rwl17 bl blb rbl_zeros vgnd17 vdd 0 sram_bitcell
-XC18_0 wwl18 rwl18 bl blb rbl_zeros vgnd18 vdd 0 sram_bitcell
-XC19_0 wwl19 rwl19 bl blb rbl_zeros vgnd19 vdd 0 sram_bitcell
-XC20_0 wwl20 rwl20 bl blb rbl_zeros vgnd20 vdd 0 sram_bitcell
-XC21_0 wwl21 rwl21 bl blb rbl_zeros vgnd21 vdd 0 sram_bitcell
-XC22_0 wwl22 rwl22 bl blb rbl_zeros vgnd22 vdd 0 sram_bitcell
-XC23_0 wwl23 rwl23 bl blb rbl_zeros vgnd23 vdd 0 sram_bitcell
-XC24_0 wwl24 rwl24 bl blb rbl_zeros vgnd24 vdd 0 sram_bitcell
-XC25_0 wwl25 rwl25 bl blb rbl_zeros vgnd25 vdd 0 sram_bitcell
-XC26_0 wwl26 rwl26 bl blb rbl_zeros vgnd26 vdd 0 sram_bitcell
-XC27_0 wwl27 rwl27 bl blb rbl_zeros vgnd27 vdd 0 sram_bitcell
-XC28_0 wwl28 rwl28 bl blb rbl_zeros vgnd28 vdd 0 sram_bitcell
-XC29_0 wwl29 rwl29 bl blb rbl_zeros vgnd29 vdd 0 sram_bitcell
-XC30_0 wwl30 rwl30 bl blb rbl_zeros vgnd30 vdd 0 sram_bitcell
+XC16_0 wwl16_near rwl16_near bl blb rbl_zeros vgnd16_near vdd 0 sram_bitcell
+XC17_0 wwl17_near rwl17_near bl blb rbl_zeros vgnd17_near vdd 0 sram_bitcell
+XC18_0 wwl18_near rwl18_near bl blb rbl_zeros vgnd18_near vdd 0 sram_bitcell
+XC19_0 wwl19_near rwl19_near bl blb rbl_zeros vgnd19_near vdd 0 sram_bitcell
+XC20_0 wwl20_near rwl20_near bl blb rbl_zeros vgnd20_near vdd 0 sram_bitcell
+XC21_0 wwl21_near rwl21_near bl blb rbl_zeros vgnd21_near vdd 0 sram_bitcell
+XC22_0 wwl22_near rwl22_near bl blb rbl_zeros vgnd22_near vdd 0 sram_bitcell
+XC23_0 wwl23_near rwl23_near bl blb rbl_zeros vgnd23_near vdd 0 sram_bitcell
+XC24_0 wwl24_near rwl24_near bl blb rbl_zeros vgnd24_near vdd 0 sram_bitcell
+XC25_0 wwl25_near rwl25_near bl blb rbl_zeros vgnd25_near vdd 0 sram_bitcell
+XC26_0 wwl26_near rwl26_near bl blb rbl_zeros vgnd26_near vdd 0 sram_bitcell
+XC27_0 wwl27_near rwl27_near bl blb rbl_zeros vgnd27_near vdd 0 sram_bitcell
+XC28_0 wwl28_near rwl28_near bl blb rbl_zeros vgnd28_near vdd 0 sram_bitcell
+XC29_0 wwl29_near rwl29_near bl blb rbl_zeros vgnd29_near vdd 0 sram_bitcell
+XC30_0 wwl30_near rwl30_near bl blb rbl_zeros vgnd30_near vdd 0 sram_bitcell
 
 * the same cells on the same word lines with VGND grounded, for the foot's cut
-XG1 wwl1 rwl1 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG2 wwl2 rwl2 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG3 wwl3 rwl3 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG4 wwl4 rwl4 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG5 wwl5 rwl5 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG6 wwl6 rwl6 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG7 wwl7 rwl7 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG8 wwl8 rwl8 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG9 wwl9 rwl9 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG10 wwl10 rwl10 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG11 wwl11 rwl11 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG12 wwl12 rwl12 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG13 wwl13 rwl13 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG14 wwl14 rwl14 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG15 wwl15 rwl15 bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
-XG16 wwl16 rwl16 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG17 wwl17 rwl17 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG18 wwl18 rwl18 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG19 wwl19 rwl19 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG20 wwl20 rwl20 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG21 wwl21 rwl21 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG22 wwl22 rwl22 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG23 wwl23 rwl23 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG24 wwl24 rwl24 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG25 wwl25 rwl25 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG26 wwl26 rwl26 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG27 wwl27 rwl27 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG28 wwl28 rwl28 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG29 wwl29 rwl29 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
-XG30 wwl30 rwl30 bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG1 wwl1_near rwl1_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG2 wwl2_near rwl2_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG3 wwl3_near rwl3_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG4 wwl4_near rwl4_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG5 wwl5_near rwl5_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG6 wwl6_near rwl6_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG7 wwl7_near rwl7_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG8 wwl8_near rwl8_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG9 wwl9_near rwl9_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG10 wwl10_near rwl10_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG11 wwl11_near rwl11_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG12 wwl12_near rwl12_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG13 wwl13_near rwl13_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG14 wwl14_near rwl14_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG15 wwl15_near rwl15_near bl blb rbl_ones_grounded 0 vdd 0 sram_bitcell
+XG16 wwl16_near rwl16_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG17 wwl17_near rwl17_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG18 wwl18_near rwl18_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG19 wwl19_near rwl19_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG20 wwl20_near rwl20_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG21 wwl21_near rwl21_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG22 wwl22_near rwl22_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG23 wwl23_near rwl23_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG24 wwl24_near rwl24_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG25 wwl25_near rwl25_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG26 wwl26_near rwl26_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG27 wwl27_near rwl27_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG28 wwl28_near rwl28_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG29 wwl29_near rwl29_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
+XG30 wwl30_near rwl30_near bl blb rbl_zeros_grounded 0 vdd 0 sram_bitcell
 
-* the other 15 columns of the read row store 1 too, the largest VGND rise
 VRBLOTHER rbl_other 0 {vdd}
-XC0_1 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_2 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_3 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_4 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_5 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_6 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_7 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_8 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_9 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_10 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_11 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_12 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_13 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_14 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-XC0_15 wwl0 rwl0 vdd vdd rbl_other vgnd0 vdd 0 sram_bitcell
-
-* The other 15 columns of an unselected row store 0, on precharged RBLs. Storing 1, their
-* RA devices would feed the row's VGND from RBL and float it higher, so 0 is the worst data.
-.subckt unselected_columns WWL RWL RBL VGND VDD VSS
-XC1 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC2 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC3 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC4 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC5 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC6 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC7 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC8 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC9 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC10 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC11 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC12 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC13 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC14 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-XC15 WWL RWL VDD VDD RBL VGND VDD VSS sram_bitcell
-.ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd} v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)=0 v(xc5.qb)={vdd}
-.ic v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)=0 v(xc7.qb)={vdd} v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)=0 v(xc10.qb)={vdd}
-.ic v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)=0 v(xc12.qb)={vdd} v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)=0 v(xc15.qb)={vdd}
-.ends unselected_columns
-XREST1 wwl1 rwl1 rbl_other vgnd1 vdd 0 unselected_columns
-XREST2 wwl2 rwl2 rbl_other vgnd2 vdd 0 unselected_columns
-XREST3 wwl3 rwl3 rbl_other vgnd3 vdd 0 unselected_columns
-XREST4 wwl4 rwl4 rbl_other vgnd4 vdd 0 unselected_columns
-XREST5 wwl5 rwl5 rbl_other vgnd5 vdd 0 unselected_columns
-XREST6 wwl6 rwl6 rbl_other vgnd6 vdd 0 unselected_columns
-XREST7 wwl7 rwl7 rbl_other vgnd7 vdd 0 unselected_columns
-XREST8 wwl8 rwl8 rbl_other vgnd8 vdd 0 unselected_columns
-XREST9 wwl9 rwl9 rbl_other vgnd9 vdd 0 unselected_columns
-XREST10 wwl10 rwl10 rbl_other vgnd10 vdd 0 unselected_columns
-XREST11 wwl11 rwl11 rbl_other vgnd11 vdd 0 unselected_columns
-XREST12 wwl12 rwl12 rbl_other vgnd12 vdd 0 unselected_columns
-XREST13 wwl13 rwl13 rbl_other vgnd13 vdd 0 unselected_columns
-XREST14 wwl14 rwl14 rbl_other vgnd14 vdd 0 unselected_columns
-XREST15 wwl15 rwl15 rbl_other vgnd15 vdd 0 unselected_columns
-XREST16 wwl16 rwl16 rbl_other vgnd16 vdd 0 unselected_columns
-XREST17 wwl17 rwl17 rbl_other vgnd17 vdd 0 unselected_columns
-XREST18 wwl18 rwl18 rbl_other vgnd18 vdd 0 unselected_columns
-XREST19 wwl19 rwl19 rbl_other vgnd19 vdd 0 unselected_columns
-XREST20 wwl20 rwl20 rbl_other vgnd20 vdd 0 unselected_columns
-XREST21 wwl21 rwl21 rbl_other vgnd21 vdd 0 unselected_columns
-XREST22 wwl22 rwl22 rbl_other vgnd22 vdd 0 unselected_columns
-XREST23 wwl23 rwl23 rbl_other vgnd23 vdd 0 unselected_columns
-XREST24 wwl24 rwl24 rbl_other vgnd24 vdd 0 unselected_columns
-XREST25 wwl25 rwl25 rbl_other vgnd25 vdd 0 unselected_columns
-XREST26 wwl26 rwl26 rbl_other vgnd26 vdd 0 unselected_columns
-XREST27 wwl27 rwl27 rbl_other vgnd27 vdd 0 unselected_columns
-XREST28 wwl28 rwl28 rbl_other vgnd28 vdd 0 unselected_columns
-XREST29 wwl29 rwl29 rbl_other vgnd29 vdd 0 unselected_columns
-XREST30 wwl30 rwl30 rbl_other vgnd30 vdd 0 unselected_columns
 
 * one more cell of the read row at the foot's design point, RBL at VREF and VGND at 50 mV
 VRBLREF rbl_ref 0 {vdd-vref_drop}
 VVGNDREF vgnd_ref 0 0.05
-XCREF wwl0 rwl0 vdd vdd rbl_ref vgnd_ref vdd 0 sram_bitcell
+XCREF wwl0_far rwl0_far vdd vdd rbl_ref vgnd_ref vdd 0 sram_bitcell
 
 .ic v(xc0_0.q)={vdd} v(xc0_0.qb)=0 v(xc1_0.q)={vdd} v(xc1_0.qb)=0 v(xc2_0.q)={vdd} v(xc2_0.qb)=0 v(xc3_0.q)={vdd} v(xc3_0.qb)=0
 .ic v(xc4_0.q)={vdd} v(xc4_0.qb)=0 v(xc5_0.q)={vdd} v(xc5_0.qb)=0 v(xc6_0.q)={vdd} v(xc6_0.qb)=0 v(xc7_0.q)={vdd} v(xc7_0.qb)=0
 .ic v(xc8_0.q)={vdd} v(xc8_0.qb)=0 v(xc9_0.q)={vdd} v(xc9_0.qb)=0 v(xc10_0.q)={vdd} v(xc10_0.qb)=0 v(xc11_0.q)={vdd} v(xc11_0.qb)=0
 .ic v(xc12_0.q)={vdd} v(xc12_0.qb)=0 v(xc13_0.q)={vdd} v(xc13_0.qb)=0 v(xc14_0.q)={vdd} v(xc14_0.qb)=0 v(xc15_0.q)={vdd} v(xc15_0.qb)=0
-.ic v(xc0_1.q)={vdd} v(xc0_1.qb)=0 v(xc0_2.q)={vdd} v(xc0_2.qb)=0 v(xc0_3.q)={vdd} v(xc0_3.qb)=0 v(xc0_4.q)={vdd} v(xc0_4.qb)=0
-.ic v(xc0_5.q)={vdd} v(xc0_5.qb)=0 v(xc0_6.q)={vdd} v(xc0_6.qb)=0 v(xc0_7.q)={vdd} v(xc0_7.qb)=0 v(xc0_8.q)={vdd} v(xc0_8.qb)=0
-.ic v(xc0_9.q)={vdd} v(xc0_9.qb)=0 v(xc0_10.q)={vdd} v(xc0_10.qb)=0 v(xc0_11.q)={vdd} v(xc0_11.qb)=0 v(xc0_12.q)={vdd} v(xc0_12.qb)=0
-.ic v(xc0_13.q)={vdd} v(xc0_13.qb)=0 v(xc0_14.q)={vdd} v(xc0_14.qb)=0 v(xc0_15.q)={vdd} v(xc0_15.qb)=0 v(xcref.q)={vdd} v(xcref.qb)=0
+.ic v(xcref.q)={vdd} v(xcref.qb)=0
 .ic v(xg1.q)={vdd} v(xg1.qb)=0 v(xg2.q)={vdd} v(xg2.qb)=0 v(xg3.q)={vdd} v(xg3.qb)=0 v(xg4.q)={vdd} v(xg4.qb)=0
 .ic v(xg5.q)={vdd} v(xg5.qb)=0 v(xg6.q)={vdd} v(xg6.qb)=0 v(xg7.q)={vdd} v(xg7.qb)=0 v(xg8.q)={vdd} v(xg8.qb)=0
 .ic v(xg9.q)={vdd} v(xg9.qb)=0 v(xg10.q)={vdd} v(xg10.qb)=0 v(xg11.q)={vdd} v(xg11.qb)=0 v(xg12.q)={vdd} v(xg12.qb)=0
@@ -326,7 +285,7 @@ XCREF wwl0 rwl0 vdd vdd rbl_ref vgnd_ref vdd 0 sram_bitcell
 * floating MID nodes of this many idle cells and takes half the run.
 .option noopiter
 .save i(vselected) i(vones) i(vzeros) i(vonesgrounded) i(vzerosgrounded) i(vrblref)
-.save v(rwl0) v(rwl1) v(rwl16) v(vgnd0) v(vgnd1) v(vgnd16)
+.save v(rwl0_far) v(rwl1_near) v(rwl16_near) v(vgnd0) v(vgnd0_far) v(vgnd1_near) v(vgnd16_near)
 .save v(xc0_0.q) v(xc1_0.q) v(xc16_0.q)
 .tran 100p 6n
 
@@ -336,22 +295,23 @@ XCREF wwl0 rwl0 vdd vdd rbl_ref vgnd_ref vdd 0 sram_bitcell
 .meas tran leakage_zeros avg i(vzeros) from=5n to=6n
 .meas tran leakage_ones_grounded avg i(vonesgrounded) from=5n to=6n
 .meas tran leakage_zeros_grounded avg i(vzerosgrounded) from=5n to=6n
-.meas tran vgnd_ones avg v(vgnd1) from=5n to=6n
-.meas tran vgnd_zeros avg v(vgnd16) from=5n to=6n
-.meas tran rwl_fall when v(rwl1)='vdd/2' fall=1
-.meas tran rwl_rise when v(rwl0)='vdd/2' rise=1
-.meas tran vgnd_kick min v(vgnd1) from=2.5n to=5n
+.meas tran vgnd_ones avg v(vgnd1_near) from=5n to=6n
+.meas tran vgnd_zeros avg v(vgnd16_near) from=5n to=6n
+.meas tran rwl_fall when v(rwl1_near)='vdd/2' fall=1
+.meas tran rwl_rise when v(rwl0_far)='vdd/2' rise=1
+.meas tran vgnd_kick min v(vgnd1_near) from=2.5n to=5n
 
 * DC state, before any read
 .meas tran leakage_ones_dc avg i(vones) from=0.3n to=0.8n
 .meas tran leakage_zeros_dc avg i(vzeros) from=0.3n to=0.8n
 .meas tran leakage_ones_grounded_dc avg i(vonesgrounded) from=0.3n to=0.8n
 .meas tran leakage_zeros_grounded_dc avg i(vzerosgrounded) from=0.3n to=0.8n
-.meas tran vgnd_ones_dc avg v(vgnd1) from=0.3n to=0.8n
-.meas tran vgnd_zeros_dc avg v(vgnd16) from=0.3n to=0.8n
+.meas tran vgnd_ones_dc avg v(vgnd1_near) from=0.3n to=0.8n
+.meas tran vgnd_zeros_dc avg v(vgnd16_near) from=0.3n to=0.8n
 
 .meas tran read_current_vref avg par('-i(vrblref)') from=2n to=2.5n
-.meas tran vgnd_rise max v(vgnd0) from=2n to=2.5n
+.meas tran vgnd_rise max v(vgnd0_far) from=2n to=2.5n
+.meas tran vgnd_rise_foot max v(vgnd0) from=2n to=2.5n
 
 * worst of both data and both states
 .meas tran leakage param='max(max(leakage_ones, leakage_zeros), max(leakage_ones_dc, leakage_zeros_dc))'
@@ -370,6 +330,7 @@ XCREF wwl0 rwl0 vdd vdd rbl_ref vgnd_ref vdd 0 sram_bitcell
 .meas tran vgnd_zeros_dc_mv param='vgnd_zeros_dc*1e3'
 .meas tran vgnd_kick_mv param='vgnd_kick*1e3'
 .meas tran vgnd_rise_mv param='vgnd_rise*1e3'
+.meas tran vgnd_rise_foot_mv param='vgnd_rise_foot*1e3'
 .meas tran settle_ns param='(5e-9-rwl_fall)*1e9'
 .meas tran read_settle_ns param='(2e-9-rwl_rise)*1e9'
 .meas tran foot_leakage_cut param='leakage_grounded/leakage'
