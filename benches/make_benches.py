@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Types out the whole-macro decks macro.sp, low_hold.sp, low_read.sp and critical_read.sp, and read_path.sp."""
 
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "spice"))
+from make_netlists import REPLICA_TILES, ROW_WIRE_OHMS, WIRE_FF  # noqa: E402
 PERIOD = 10e-9
 EDGE = 100e-12
 WORDS = 16
@@ -257,7 +260,7 @@ def access_measures(fall_edge, rise_edge):
 
 
 # Saved nodes of critical_read, written to its run folder for the datasheet's read plot
-READ_WAVES = ["CLK", "xdut.rwl14", "xdut.rwl15", "xdut.rbl15", "xdut.ref15", "xdut.sae", "Q15"]
+READ_WAVES = ["CLK", "xdut.rwl14", "xdut.rwl15", "xdut.rbl15", "xdut.ref15", "xdut.sae", "Q15", "xdut.rblr", "xdut.done"]
 WAVES_FILE = "read_waves.txt"
 
 
@@ -332,20 +335,94 @@ def gate_loads(line, columns, nmos, pmos):
     return out
 
 
+def row_wire(line, row, taps):
+    """One row wire in one segment a cell pitch from the driver's end, with each tap's share of the estimate.
+
+    Tap 15 is the far cell. Returns the lines and the tap node names.
+    """
+    nodes = [f"{line}{row}_{tap}" for tap in range(BITS)]
+    lines = []
+    for tap, node in enumerate(nodes):
+        before = f"{line}{row}" if tap == 0 else nodes[tap - 1]
+        lines.append(f"RW{line}{row}_{tap} {before} {node} {ROW_WIRE_OHMS[line]}")
+        lines.append(f"CW{line}{row}_{tap} {node} 0 {WIRE_FF[line] / BITS:g}f")
+    return lines, nodes[:taps]
+
+
+def replica_lines(tiles):
+    """The replica, its bitline's tiles of sram_ref_load and the wire of RWLR_EN."""
+    return ["", "* replica bitline and its row-dependent load",
+            "XREP RWLR_EN RBLR DONE VDD 0 sram_replica",
+            *(f"XRR{tile} RBLR VDD 0 sram_ref_load" for tile in range(tiles)),
+            "CWRWLR_EN RWLR_EN 0 32f"]
+
+
+def sae_delay_measures(read_edges, calibration_edge):
+    """CLK to SAE in each read cycle, the later of them, and in one calibration cycle."""
+    lines = []
+    for index, edge in enumerate(read_edges):
+        lines += [f"meas tran clk_read{index} when v(CLK)=$&half rise=1 from={ns(edge - 1e-9)} to={ns(edge + 1e-9)}",
+                  f"meas tran sae_read{index} when v(SAE)=$&half rise=1 from=$&clk_read{index} to={ns(edge + PERIOD / 2)}",
+                  f"let sae_delay_read{index}_ns = (sae_read{index} - clk_read{index}) * 1e9"]
+    lines.append("let sae_delay_read_ns = sae_delay_read0_ns")
+    for index in range(1, len(read_edges)):
+        lines += [f"if sae_delay_read{index}_ns > sae_delay_read_ns", f"let sae_delay_read_ns = sae_delay_read{index}_ns", "end"]
+    lines += [f"meas tran clk_cal when v(CLK)=$&half rise=1 from={ns(calibration_edge - 1e-9)} to={ns(calibration_edge + 1e-9)}",
+              f"meas tran sae_cal when v(SAE)=$&half rise=1 from=$&clk_cal to={ns(calibration_edge + PERIOD / 2)}",
+              "let sae_delay_cal_ns = (sae_cal - clk_cal) * 1e9"]
+    return lines
+
+
+def replica_measures(edges):
+    """CLK to RWLR at the far stack and to DONE, and RBLR's fall rate from 90% to 60% of the supply, each cycle.
+
+    edges are (tag, clock edge) pairs; the clock crossing clk_TAG must be measured before.
+    """
+    lines = ["let high_rblr = 0.9 * 2 * half", "let low_rblr = 0.6 * 2 * half"]
+    for tag, edge in edges:
+        stop = ns(edge + PERIOD / 2)
+        lines += [f"meas tran rwlr_{tag} when v(xrep.rwlr15)=$&half rise=1 from=$&clk_{tag} to={stop}",
+                  f"meas tran done_{tag} when v(DONE)=$&half rise=1 from=$&clk_{tag} to={stop}",
+                  f"meas tran rblr_high_{tag} when v(RBLR)=$&high_rblr fall=1 from=$&clk_{tag} to={stop}",
+                  f"meas tran rblr_low_{tag} when v(RBLR)=$&low_rblr fall=1 from=$&clk_{tag} to={stop}",
+                  f"let rwlr_delay_{tag}_ns = (rwlr_{tag} - clk_{tag}) * 1e9",
+                  f"let done_delay_{tag}_ns = (done_{tag} - clk_{tag}) * 1e9",
+                  f"let rblr_fall_{tag}_mv_per_ns = (high_rblr - low_rblr) / (rblr_low_{tag} - rblr_high_{tag}) * 1e-6"]
+    return lines
+
+
+def lag_measures(pairs):
+    """How far RWLR's rise trails the read row's, the least over the read cycles."""
+    lines = []
+    for index, (edge, rwl) in enumerate(pairs):
+        lines += [f"meas tran rwl_read{index} when v({rwl})=$&half rise=1 from={ns(edge)} to={ns(edge + PERIOD / 2)}",
+                  f"meas tran rwlr_read{index} when v(xrep.rwlr15)=$&half rise=1 from={ns(edge)} to={ns(edge + PERIOD / 2)}",
+                  f"let rwlr_lag{index}_ps = (rwlr_read{index} - rwl_read{index}) * 1e12"]
+    lines.append("let rwlr_lag_ps = rwlr_lag0_ps")
+    for index in range(1, len(pairs)):
+        lines += [f"if rwlr_lag{index}_ps < rwlr_lag_ps", f"let rwlr_lag_ps = rwlr_lag{index}_ps", "end"]
+    return lines
+
+
 def read_path():
-    """One column's read path: control, decoder, 16 cells on RBL, the sense column and its REF load.
+    """One column's read path: control, decoder, 16 cells on RBL, the sense column, its REF load and the replica.
 
     Row 15 holds ones across the whole row and is read first; row 14 holds a zero in the
-    column and is read next. The other rows hold ones, for the most leakage onto RBL.
+    column and is read next. The other rows hold ones, for the most leakage onto RBL. The
+    third edge is a calibration cycle, CAL_EN high and CE low, for the replica's SAE there.
+    The column under test sits at the far end of the row wires.
     """
-    first_edge, second_edge, end = 5e-9, 15e-9, 19.5e-9
+    first_edge, second_edge, calibration_edge = 5e-9, 15e-9, 25e-9
+    end = calibration_edge + 3e-9
     others = BITS - 1
-    stimulus = Stimulus(["CE", "WE", *(f"A{bit}" for bit in range(4))])
+    far = BITS - 1
+    stimulus = Stimulus(["CE", "WE", "CAL_EN", *(f"A{bit}" for bit in range(4))])
     stimulus.levels["CE"] += [(1e-9, "0"), (1e-9 + EDGE, "{vdd}"), (second_edge + 3e-9, "{vdd}"), (second_edge + 3e-9 + EDGE, "0")]
     for bit in range(4):
         stimulus.levels[f"A{bit}"] += [(1e-9, "0"), (1e-9 + EDGE, "{vdd}")]
     stimulus.set("A0", second_edge - PERIOD / 2, "0")
-    lines = ["read_path: one column's read path from CLK, a 1 and then a 0, margin at SAE (generated by benches/make_benches.py)",
+    stimulus.set("CAL_EN", calibration_edge - PERIOD / 2 + 1e-9, "{vdd}")
+    lines = ["read_path: one column's read path from CLK, a 1, a 0 and a calibration cycle, margin at SAE (generated by benches/make_benches.py)",
              ".include ../spice/sram_decoder.spice", "", "* supplies and reference",
              "* The supplies ramp in the first 2 ns, so that the operating point is the trivial one at zero.",
              "VDD VDD 0 pwl(0 0 2n {vdd})", "VDDB VDDB 0 pwl(0 0 2n {vdd})", "VREFS VREFS 0 pwl(0 0 2n {vdd-vref_drop})", "RVREF VREFS VREF 1k",
@@ -353,28 +430,36 @@ def read_path():
              "XCVREF VREF 0 cap_cmim w=9.2u l=9.2u",
              "", "* clock through a kit buffer, first edge at 5 ns after 3 ns of precharge",
              f"VSCLK SCLK 0 pulse(0 {{vdd}} {ns(first_edge - EDGE / 2)} 100p 100p 4.9n 10n)", "XBCLK CLK SCLK VDDB 0 sg13g2_buf_2",
-             "", "* mid-scale trim, normal mode, data inputs unused",
+             "", "* mid-scale trim, data inputs unused",
              "XTHI TRIMHI VDDB VDDB 0 sg13g2_buf_1", "XTLO TRIMLO 0 VDDB 0 sg13g2_buf_1",
-             "XRDY READY VDDB VDDB 0 sg13g2_buf_1", "XCEN CAL_EN 0 VDDB 0 sg13g2_buf_1", "XDLO DLOW 0 VDDB 0 sg13g2_buf_1",
-             "", "* inputs through kit buffers", *stimulus.lines(), "",
+             "XRDY READY VDDB VDDB 0 sg13g2_buf_1", "XDLO DLOW 0 VDDB 0 sg13g2_buf_1",
+             "", "* inputs through kit buffers, CAL_EN high for the last cycle", *stimulus.lines(), "",
              " ".join(["XCTL CLK CE WE A3 A2 A1 A0", *(["DLOW"] * BITS), "CAL_EN READY AR3 AR2 AR1 AR0",
-                       *(f"DR{bit}" for bit in range(BITS - 1, -1, -1)), "WPH RPH PRE_B SMP CAL SRCH SAE VDD 0 sram_control"]),
+                       *(f"DR{bit}" for bit in range(BITS - 1, -1, -1)), "WPH RPH PRE_B SMP CAL SRCH SAE RWLR_EN DONE VDD 0 sram_control"]),
              " ".join(["XDEC AR3 AR2 AR1 AR0 WPH RPH", *(f"WWL{row}" for row in range(WORDS - 1, -1, -1)),
                        *(f"RWL{row}" for row in range(WORDS - 1, -1, -1)), *(f"VGND{row}" for row in range(WORDS - 1, -1, -1)),
                        "VDD 0 sram_decoder"]),
              "", "* the column under test",
              "XCS RBL REF VREF PRE_B SMP CAL SRCH SAE TRIMHI TRIMLO TRIMLO TRIMLO TRIMLO DEC Q VDD 0 sram_column_sense",
              "XRL REF VDD 0 sram_ref_load", "CQ Q 0 20f", "CWRBL RBL 0 10f"]
-    lines += ["", "* 16 cells on RBL, one in each row, with BL and BLB high as the idle write driver holds them"]
-    lines += [f"XC{row} WWL{row} RWL{row} VDD VDD RBL VGND{row} VDD 0 sram_bitcell" for row in range(WORDS)]
+    lines += replica_lines(REPLICA_TILES)
+    wires = {}
+    lines += ["", "* estimated row wires, one segment a cell pitch from the decoder's end, as in sram_array"]
+    for row in range(WORDS):
+        for line in ("WWL", "RWL", "VGND"):
+            segments, wires[line, row] = row_wire(line, row, BITS)
+            lines += segments
+    def tap(line, row, column):
+        return wires[line, row][column]
+    lines += ["", "* 16 cells on RBL, one in each row at the far end, with BL and BLB high as the idle write driver holds them"]
+    lines += [f"XC{row} {tap('WWL', row, far)} {tap('RWL', row, far)} VDD VDD RBL {tap('VGND', row, far)} VDD 0 sram_bitcell" for row in range(WORDS)]
     lines += ["* The rest of row 15 holds ones, so the foot carries 16 read currents. Their RBLs are held",
               "* at VDD, so the current does not fall as they discharge: the largest VGND rise."]
-    lines += [f"XR15_{column} WWL15 RWL15 VDD VDD VDD VGND15 VDD 0 sram_bitcell" for column in range(others)]
+    lines += [f"XR15_{column} {tap('WWL', 15, column)} {tap('RWL', 15, column)} VDD VDD VDD {tap('VGND', 15, column)} VDD 0 sram_bitcell"
+              for column in range(others)]
     lines += ["* the rest of row 14 holds zeros and loads RWL14 alike"]
-    lines += [f"XR14_{column} WWL14 RWL14 VDD VDD VDD VGND14 VDD 0 sram_bitcell" for column in range(others)]
-    lines += ["", "* estimated row wires, as in sram_array"]
-    for row in range(WORDS):
-        lines += [f"CWWWL{row} WWL{row} 0 32f", f"CWRWL{row} RWL{row} 0 32f", f"CWVGND{row} VGND{row} 0 40f"]
+    lines += [f"XR14_{column} {tap('WWL', 14, column)} {tap('RWL', 14, column)} VDD VDD VDD {tap('VGND', 14, column)} VDD 0 sram_bitcell"
+              for column in range(others)]
     lines += ["", "* the other 15 columns on the control lines, and the lines' wires as in sram16x16_core"]
     lines += gate_loads("SAE", others, 1.0, 2.0) + gate_loads("SMP", others, 0.3, 0.6) + gate_loads("CAL", others, 0.3, 0.6)
     lines += gate_loads("SRCH", others, 0.3, 0.6) + gate_loads("PRE_B", others, 0, 0.5)
@@ -384,8 +469,14 @@ def read_path():
     lines += [f".ic v(xr15_{column}.q)=0.3" for column in range(others)]
     lines += [f".ic v(xr14_{column}.qb)=0.3" for column in range(others)]
     lines += ["", "* KLU, since the sparse solver spends half the run factoring", ".option klu",
-              ".save v(VDD) v(CLK) v(SAE) v(RBL) v(REF) v(Q) v(xcs.out_rbl) v(xcs.out_ref) v(RWL15) v(RWL14) v(VGND15)",
-              "", "* figures", ".control", f"tran 50p {ns(end)}", *margin_measures(first_edge, second_edge, end), ".endc", ".end"]
+              f".save v(VDD) v(CLK) v(SAE) v(RBL) v(REF) v(Q) v(xcs.out_rbl) v(xcs.out_ref) v(RWL15) v(RWL14) v(VGND15) "
+              f"v({tap('RWL', 15, far)}) v({tap('RWL', 14, far)}) v(xrep.rwlr15) v(RBLR) v(DONE) v(RWLR_EN)",
+              "", "* figures", ".control", f"tran 50p {ns(end)}", *margin_measures(first_edge, second_edge, calibration_edge),
+              *sae_delay_measures([first_edge, second_edge], calibration_edge),
+              *lag_measures([(first_edge, tap('RWL', 15, far)), (second_edge, tap('RWL', 14, far))]),
+              *replica_measures([("read0", first_edge), ("cal", calibration_edge)]),
+              "print sae_delay_read_ns sae_delay_cal_ns rwlr_lag_ps rwlr_delay_read0_ns done_delay_read0_ns rblr_fall_read0_mv_per_ns",
+              "print rwlr_delay_cal_ns done_delay_cal_ns rblr_fall_cal_mv_per_ns", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

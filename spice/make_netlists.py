@@ -15,6 +15,8 @@ WIRE_FF = {"RBL": 10, "BL": 10, "BLB": 10, "WWL": 32, "RWL": 32, "VGND": 40}
 # strapped on 1 um of Metal3 (0.088 ohm a square), since 16 cells reading at fast_hot
 # would lift the far end of a minimum Metal1 VGND about 40 mV above the foot.
 ROW_WIRE_OHMS = {"WWL": 5.5, "RWL": 5.5, "VGND": 0.88}
+# sram_ref_load tiles on the replica bitline per 16 rows, the replica's m
+REPLICA_TILES = 4
 
 
 def bus(name, count):
@@ -65,7 +67,7 @@ def core():
              "* from the 100th node of a subcircuit call on, which would cut the supply off.",
              f".subckt sram16x16_core {ports}"]
     lines.append(" ".join(["XCTL CLK CE WE A3 A2 A1 A0", bus("D", COLUMNS), "CAL_EN READY AR3 AR2 AR1 AR0", bus("DR", COLUMNS),
-                           "WPH RPH PRE_B SMP CAL SRCH SAE VDD VSS sram_control"]))
+                           "WPH RPH PRE_B SMP CAL SRCH SAE RWLR_EN DONE VDD VSS sram_control"]))
     lines.append(" ".join(["XDEC AR3 AR2 AR1 AR0 WPH RPH", bus("WWL", ROWS), bus("RWL", ROWS), bus("VGND", ROWS), "VDD VSS sram_decoder"]))
     lines.append(" ".join(["XARR", bus("WWL", ROWS), bus("RWL", ROWS), bus("VGND", ROWS), bus("BL", COLUMNS), bus("BLB", COLUMNS),
                            bus("RBL", COLUMNS), "VDD VSS sram_array"]))
@@ -75,11 +77,15 @@ def core():
         code = " ".join(f"TRIM{5 * column + bit}" for bit in range(4, -1, -1))
         lines.append(f"XCS{column} RBL{column} REF{column} VREF PRE_B SMP CAL SRCH SAE {code} DEC{column} Q{column} VDD VSS sram_column_sense")
         lines.append(f"XRL{column} REF{column} VDD VSS sram_ref_load")
+    lines.append("* replica bitline, with its row-dependent load beside it as REF's")
+    lines.append("XREP RWLR_EN RBLR DONE VDD VSS sram_replica")
+    for tile in range(REPLICA_TILES):
+        lines.append(f"XRR{tile} RBLR VDD VSS sram_ref_load")
     lines.append("* VREF decoupling, 2 pF of kit MIM")
     lines.append("XCV1 VREF VSS cap_cmim w=26u l=26u")
     lines.append("XCV2 VREF VSS cap_cmim w=26u l=26u")
     lines.append("* estimated wire loads of the lines across 16 columns")
-    for line in ("WPH", "PRE_B", "SMP", "CAL", "SRCH", "SAE", "VREF"):
+    for line in ("WPH", "PRE_B", "SMP", "CAL", "SRCH", "SAE", "VREF", "RWLR_EN"):
         lines.append(f"CW{line} {line} VSS 32f")
     lines.append(".ends sram16x16_core")
     return "\n".join(lines) + "\n"

@@ -1,5 +1,5 @@
 * sram_control: input flops, self-timed phases and calibration mode
-.subckt sram_control CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CAL_EN READY AR3 AR2 AR1 AR0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WPH RPH PRE_B SMP CAL SRCH SAE VDD VSS
+.subckt sram_control CLK CE WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 CAL_EN READY AR3 AR2 AR1 AR0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WPH RPH PRE_B SMP CAL SRCH SAE RWLR_EN DONE VDD VSS
 * clock tree, 22 flops
 XCK CK CLK VDD VSS sg13g2_buf_8
 
@@ -37,20 +37,19 @@ XMODE MODE READ CALB VDD VSS sg13g2_or2_1
 * Word-line phases start two delay cells after the edge, so that the flops and the
 * decoder have settled and no row sees a glitch from the previous cycle.
 XDW1 CKW1 CK VDD VSS sg13g2_dlygate4sd3_1
-XDW2 CKW CKW1 VDD VSS sg13g2_dlygate4sd3_1
+XDW2 CKW CKW1 VDD VSS sg13g2_dlygate4sd1_1
 XRPH RPH_I CKW READ VDD VSS sg13g2_and2_1
 XRPHB RPH RPH_I VDD VSS sg13g2_buf_4
 XWPH WPH_I CKW WRITE VDD VSS sg13g2_and2_1
 XWPHB WPH WPH_I VDD VSS sg13g2_buf_8
 
-* SAE delay chain, RBL swing and margin after RWL. The last cell is the short
-* one, because the chain slows most at slow_hot, where three long cells put the
-* access at 4.06 ns with the drawn column. The read of a 1 still has about
-* 450 mV at SAE at slow_cold.
-XDS1 CKS1 CKW VDD VSS sg13g2_dlygate4sd3_1
-XDS2 CKS2 CKS1 VDD VSS sg13g2_dlygate4sd3_1
-XDS3 CKS CKS2 VDD VSS sg13g2_dlygate4sd1_1
-XSAE SAE_I CK CKS MODE VDD VSS sg13g2_and3_1
+* replica word line in read and calibration cycles, never in writes
+XRWLR RWLR_I CKW MODE VDD VSS sg13g2_and2_1
+XRWLRB RWLR_EN RWLR_I VDD VSS sg13g2_buf_2
+
+* SAE when the replica has fallen to the detector's trip. DONE takes the and3's
+* input nearest the output, since it arrives last.
+XSAE SAE_I DONE CK MODE VDD VSS sg13g2_and3_1
 XSAEB SAE SAE_I VDD VSS sg13g2_buf_8
 
 * precharge off from the edge until RWL has fallen, and all through calibration

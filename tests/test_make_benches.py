@@ -178,7 +178,9 @@ def test_read_path_holds_one_column():
     assert all(" RBL VGND" in line for line in cells)
     assert sum(line.startswith("XR15_") for line in deck.splitlines()) == make_benches.BITS - 1
     assert "CQ Q 0 20f" in deck
-    assert " SAE VDD 0 sram_control" in deck
+    assert " SAE RWLR_EN DONE VDD 0 sram_control" in deck
+    assert "XREP RWLR_EN RBLR DONE VDD 0 sram_replica" in deck
+    assert sum(line.endswith("RBLR VDD 0 sram_ref_load") for line in deck.splitlines()) == make_benches.REPLICA_TILES
 
 
 # critical_read's waveform file
@@ -199,7 +201,8 @@ def test_read_waves_known_answer(tmp_path):
     deck = "\n".join(["waves writer check",
                       "VCLK CLK 0 pulse(0 1.2 0 100p 100p 4.9n 10n)", "VQ Q15 0 pwl(0 0 42n 1.2)",
                       ".subckt probe", "V1 rwl14 0 pwl(0 0 42n 1.0)", "V2 rwl15 0 0.25", "V3 rbl15 0 1.1",
-                      "V4 ref15 0 0.95", "V5 sae 0 pwl(0 0 21n 0 21.1n 1.2)", "R1 sae 0 1k", ".ends", "XDUT probe",
+                      "V4 ref15 0 0.95", "V5 sae 0 pwl(0 0 21n 0 21.1n 1.2)", "R1 sae 0 1k",
+                      "V6 rblr 0 pwl(0 1.2 42n 0)", "V7 done 0 0.7", ".ends", "XDUT probe",
                       ".control", "tran 50p 42n", *make_benches.read_waves(), ".endc", ".end"]) + "\n"
     run_deck(tmp_path, "waves.sp", deck)
     waves = make_plots.read_waves(str(tmp_path / make_benches.WAVES_FILE))
@@ -213,3 +216,5 @@ def test_read_waves_known_answer(tmp_path):
     assert waves["v(xdut.sae)"][424] == pytest.approx(1.2, abs=1e-4)
     assert waves["v(clk)"][120] == pytest.approx(0.0, abs=1e-3)
     assert waves["v(clk)"][50] == pytest.approx(1.2, abs=1e-3)
+    assert waves["v(xdut.rblr)"][420] == pytest.approx(0.6, abs=1e-3)
+    assert waves["v(xdut.done)"][420] == pytest.approx(0.7, abs=1e-4)
