@@ -218,3 +218,77 @@ def test_read_waves_known_answer(tmp_path):
     assert waves["v(clk)"][50] == pytest.approx(1.2, abs=1e-3)
     assert waves["v(xdut.rblr)"][420] == pytest.approx(0.6, abs=1e-3)
     assert waves["v(xdut.done)"][420] == pytest.approx(0.7, abs=1e-4)
+
+
+# replica timing
+
+REPLICA_CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "replica")
+
+
+def run_replica(tmp_path, change=None):
+    """The SAE delay, RWLR lag and replica measures on tests/cases/replica; returns ngspice's output."""
+    with open(os.path.join(REPLICA_CASES, "timing.sp")) as handle:
+        waves = handle.read()
+    if change:
+        old, new = change
+        assert old in waves
+        waves = waves.replace(old, new)
+    deck = "\n".join(["replica measure check", waves, ".control", "tran 10p 30n", "let half = v(VDD)[length(v(VDD)) - 1] / 2",
+                      *make_benches.sae_delay_measures([5e-9, 15e-9], 25e-9),
+                      *make_benches.lag_measures([(5e-9, "RWL15_15"), (15e-9, "RWL14_15")]),
+                      *make_benches.replica_measures([("read0", 5e-9), ("cal", 25e-9)]),
+                      "print sae_delay_read_ns sae_delay_cal_ns rwlr_lag_ps rwlr_delay_read0_ns done_delay_read0_ns",
+                      "print rblr_fall_read0_mv_per_ns rwlr_delay_cal_ns done_delay_cal_ns rblr_fall_cal_mv_per_ns",
+                      ".endc", ".end"]) + "\n"
+    return run_deck(tmp_path, "replica.sp", deck)
+
+
+def test_replica_timing_known_answer(tmp_path):
+    output = run_replica(tmp_path)
+    assert figure(output, "sae_delay_read_ns") == pytest.approx(2.2, abs=0.005)
+    assert figure(output, "sae_delay_cal_ns") == pytest.approx(2.6, abs=0.005)
+    assert figure(output, "rwlr_lag_ps") == pytest.approx(20.0, abs=1.0)
+    assert figure(output, "rwlr_delay_read0_ns") == pytest.approx(1.3, abs=0.005)
+    assert figure(output, "done_delay_read0_ns") == pytest.approx(1.7, abs=0.005)
+    assert figure(output, "rblr_fall_read0_mv_per_ns") == pytest.approx(2000.0, rel=0.01)
+    assert figure(output, "rwlr_delay_cal_ns") == pytest.approx(1.3, abs=0.005)
+    assert figure(output, "done_delay_cal_ns") == pytest.approx(1.95, abs=0.005)
+    assert figure(output, "rblr_fall_cal_mv_per_ns") == pytest.approx(1000.0, rel=0.01)
+
+
+def test_rwlr_lag_takes_the_least_and_keeps_its_sign(tmp_path):
+    # RWLR 30 ps before RWL14 in the second read: the lag is that lead, negative
+    output = run_replica(tmp_path, ("16.27n 0 16.37n 1.2", "16.22n 0 16.32n 1.2"))
+    assert figure(output, "rwlr_lag_ps") == pytest.approx(-30.0, abs=1.0)
+
+
+def test_sae_delay_takes_the_later_read(tmp_path):
+    # the first read's SAE moved from 7.05 ns to 17.05 - 10 + 0.5 ns: the later of the two reads counts
+    output = run_replica(tmp_path, ("7n 0 7.1n 1.2", "7.5n 0 7.6n 1.2"))
+    assert figure(output, "sae_delay_read_ns") == pytest.approx(2.5, abs=0.005)
+
+
+@pytest.mark.parametrize("change, name", [
+    (("27.6n 0 27.7n 1.2 29n 1.2 29.1n 0)", "29n 0)"), "sae_delay_cal_ns"),
+    (("26.95n 0 27.05n 1.2 29n 1.2", "29n 0"), "done_delay_cal_ns"),
+], ids=["no_calibration_sae", "no_calibration_done"])
+def test_missing_replica_edge_does_not_measure(tmp_path, change, name):
+    output = run_replica(tmp_path, change)
+    assert "failed" in output.lower()
+    assert not re.findall(rf"^{name}\s*=\s*[-0-9.]", output, re.M)
+
+
+def test_weak_read_decks_hold_their_stand_ins():
+    for height in (16, 64):
+        deck = make_benches.read_path(height, weak=True).splitlines()
+        on_rbl = [line for line in deck if line.startswith("XC") and " RBL " in line and line.endswith("sram_bitcell")]
+        assert len(on_rbl) == height - 1
+        assert any(line.startswith("XC15 ") and " VDD VDD VDD " in line for line in deck)
+        assert any(line.startswith("XWEAK_RA RBL RWL15_15 ") for line in deck)
+        assert any(line.startswith("XSKEW_RA RBLR xrep.rwlr15 ") for line in deck)
+        assert any(line.startswith("XTRIP_RA RBLR xrep.rwlr15 ") for line in deck)
+        tiles = height // make_benches.WORDS
+        assert sum(line.endswith("REF VDD 0 sram_ref_load") for line in deck) == tiles
+        assert sum(line.endswith("RBLR VDD 0 sram_ref_load") for line in deck) == make_benches.REPLICA_TILES * tiles
+        assert f"CWRBL RBL 0 {10 * tiles}f" in deck
+    assert "XWEAK" not in make_benches.read_path()
