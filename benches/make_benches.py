@@ -16,7 +16,7 @@ RAMP = 5e-9
 RELEASE = 12e-9
 # RD widths of the weak-cell stand-ins, from replica_spread over 24 seeds at slow_cold and
 # slow_hot (see the datasheet's replica timing budget)
-WEAK_READ = {"cell_rd_um": 0.28, "replica_rd_um": 0.4, "trip_rd_um": 0.15}
+WEAK_READ = {"cell_rd_um": 0.25, "replica_rd_um": 0.19, "trip_rd_um": 0.15, "trip_rd_length_um": 1.5}
 HIERARCHY = ["sram16x16.spice", "sram16x16_core.spice", "sram_array.spice", "sram_decoder.spice", "sram_calibration_cosim.spice"]
 
 
@@ -515,9 +515,9 @@ def weak_stand_ins(rwl, vgnd):
             f"XSKEW_RD SKEW_MID VDD xrep.vgndr15 0 sg13_lv_nmos w={replica:g}u l=0.5u ng=1",
             "* Stand-in for the detector's trip moved 3 sigma toward VDD: a trip that much higher fires",
             "* DONE as early as a replica current higher by the shift over RBLR's swing to the trip,",
-            f"* which this stack adds. Its RD of {trip:g}u is rounded up to the kit's least width.",
+            f"* which this stack adds, its RD {trip:g}u wide and {WEAK_READ['trip_rd_length_um']:g}u long.",
             f"XTRIP_RA RBLR xrep.rwlr15 TRIP_MID 0 sg13_lv_nmos w=0.25u l=0.13u ng=1",
-            f"XTRIP_RD TRIP_MID VDD xrep.vgndr15 0 sg13_lv_nmos w={trip:g}u l=0.5u ng=1"]
+            f"XTRIP_RD TRIP_MID VDD xrep.vgndr15 0 sg13_lv_nmos w={trip:g}u l={WEAK_READ['trip_rd_length_um']:g}u ng=1"]
 
 
 def replica_spread():
@@ -537,7 +537,7 @@ def replica_spread():
         f"VSKEW RBLS 0 {level}", "XSKEW_RA RBLS VDD SKEW_MID 0 sg13_lv_nmos w=0.25u l=0.13u ng=1",
         f"XSKEW_RD SKEW_MID VDD 0 0 sg13_lv_nmos w={replica:g}u l=0.5u ng=1",
         f"VTRIPS RBLT2 0 {level}", "XTRIP_RA RBLT2 VDD TRIP_MID 0 sg13_lv_nmos w=0.25u l=0.13u ng=1",
-        f"XTRIP_RD TRIP_MID VDD 0 0 sg13_lv_nmos w={trip:g}u l=0.5u ng=1", "",
+        f"XTRIP_RD TRIP_MID VDD 0 0 sg13_lv_nmos w={trip:g}u l={WEAK_READ['trip_rd_length_um']:g}u ng=1", "",
         "* A second replica idle, its bitline ramped down 0.1 mV a picosecond, slow enough",
         "* that the detector's output crosses half the supply at its static trip.",
         "VRAMP RBLT 0 pwl(0 {vdd} 1n {vdd} 11n 0)", "XTRIP 0 RBLT DONET VDD 0 sram_replica", "CDONE DONET 0 5f", "",
