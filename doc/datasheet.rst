@@ -217,3 +217,80 @@ The sign-off list of open items (signoff/pending) holds these:
 * signoff labels every figure of signoff/sram16x16.toml as schematic, also those of benches that simulate the extracted column. The view column above follows the benches instead.
 
 Only sram_column_sense is drawn, so the macro has no area, no LEF and no Liberty view. The start-up logic has no LVS, since the stock flow has none on this platform. Some figures that a chip team may expect have not been measured at all: setup and hold times of the inputs, input capacitance, idle and leakage power, and operation with a clock other than 100 MHz.
+
+Replica timing budget
+---------------------
+
+SAE is timed by a replica bitline. sram_replica holds a dummy row of 16 read stacks that all read a 1 into RBLR, through a copy of the row driver whose own foot carries them, so the replica's VGND rises as that of a row of 16 ones does and RWLR carries a real row's load. RBLR carries four columns' share of a read bitline (m = 4): four copies of RBL's part of the column and four sram_ref_load tiles per 16 rows beside the replica. RBLR therefore falls k = 4 times as fast as RBL under one cell. A detector of 1.04 um2 turns the fall into DONE, and SAE is CK and MODE and DONE through the SAE buffer. RWLR fires in read and calibration cycles, and RBLR has a precharge gate of its own, so it is restored in every low phase also while PRE_B stays high through calibration.
+
+When DONE rises a real RBL has fallen (VDD - Vtrip)/k, about 150 mV at 1.08 V, and it keeps falling while DONE passes the gate and the SAE buffer. Both parts follow the cell's current, so a weak cell loses margin in proportion. The budget takes each term as a bench stand-in and measures the read of a 1 with all of them at once.
+
+The spreads come from replica_spread over the 24 seeds that cell_margin uses (signoff sim run while working):
+
++-------------------------------------------+---------------+---------------+
+| Term                                      | slow_cold     | slow_hot      |
++===========================================+===============+===============+
+| cell read current, mean                   | 28.5 uA       | 22.7 uA       |
++-------------------------------------------+---------------+---------------+
+| cell read current, sigma                  | 6.1%          | 4.8%          |
++-------------------------------------------+---------------+---------------+
+| cell at -3.5 sigma, of nominal            | 0.786         | 0.831         |
++-------------------------------------------+---------------+---------------+
+| stand-in: RD of 0.25u, of nominal         | 0.764         | 0.746         |
++-------------------------------------------+---------------+---------------+
+| replica current, mean                     | 412 uA        | 333 uA        |
++-------------------------------------------+---------------+---------------+
+| replica current, sigma                    | 1.48%         | 1.16%         |
++-------------------------------------------+---------------+---------------+
+| stand-in: one more stack of RD 0.19u      | 4.45%         | 4.25%         |
++-------------------------------------------+---------------+---------------+
+| detector trip, mean                       | 469 mV        | 477 mV        |
++-------------------------------------------+---------------+---------------+
+| detector trip, sigma                      | 2.7 mV        | 2.8 mV        |
++-------------------------------------------+---------------+---------------+
+| 3 sigma of trip over RBLR's swing         | 1.34%         | 1.42%         |
++-------------------------------------------+---------------+---------------+
+| stand-in: a stack of RD 0.15u by 1.5u     | 1.90%         | 1.61%         |
++-------------------------------------------+---------------+---------------+
+
+Each stand-in is at least its term at both corners, from replica_spread without mismatch. A trip 3 sigma high fires DONE when RBLR has fallen that much less, which at the replica's near-constant current is the same as a current higher by the shift over RBLR's swing to the trip, so the trip's stand-in is a current too. The trimmed residual of 6 mV, three times the 1 mV rms noise budget and 5 mV for the StrongARM to resolve give the 14 mV that the read must keep. The SAE kick and the leakage of the other cells are in the simulation. The read of a 1, REF less RBL, least from SAE until the StrongARM has resolved, at the far cell of the row wires (read_path and weak_read_16, signoff sim run while working):
+
++----------------------------------------+---------------+---------------+
+| Read of a 1                            | slow_cold     | slow_hot      |
++========================================+===============+===============+
+| nominal cell and replica, 16 rows      | 332.6 mV      | 272.2 mV      |
++----------------------------------------+---------------+---------------+
+| all stand-ins, 16 rows                 | 220.4 mV      | 164.2 mV      |
++----------------------------------------+---------------+---------------+
+| loss to the stand-ins                  | 112.2 mV      | 108.0 mV      |
++----------------------------------------+---------------+---------------+
+| all stand-ins, 64 rows                 | WEAK64_COLD   | WEAK64_HOT    |
++----------------------------------------+---------------+---------------+
+| required                               | 14 mV         | 14 mV         |
++----------------------------------------+---------------+---------------+
+
+The design minimum of read_margin_sae_one, taken without mismatch, is therefore 14 mV plus the larger loss, rounded up to 130 mV. read_margin_sae_zero keeps 14 mV, since a fast replica fires SAE earlier and the read of a 0 only gains from that.
+
+We chose k = 4 because most of the real RBL's fall by SAE comes after DONE, while the detector, the gate and the SAE buffer switch (about 0.37 ns at slow_cold), and that part follows the cell current as the replica's part does. k = 2 would have added about 0.2 ns to the access at slow_cold. m = 4 makes the dummy row a full row of 16 stacks on a real foot and quarters the replica's spread.
+
+Timing of the replica in read_path at the far cell, from the rising edge of CLK (signoff sim run while working):
+
++-----------------------------------+-----------+-----------+
+| Figure                            | slow_cold | slow_hot  |
++===================================+===========+===========+
+| CLK to RWLR at the far stack      | 1.350 ns  | 1.444 ns  |
++-----------------------------------+-----------+-----------+
+| RWLR after RWL at the far cell    | 4.8 ps    | 4.4 ps    |
++-----------------------------------+-----------+-----------+
+| CLK to DONE, read                 | 1.712 ns  | 1.847 ns  |
++-----------------------------------+-----------+-----------+
+| CLK to SAE, read                  | 2.076 ns  | 2.215 ns  |
++-----------------------------------+-----------+-----------+
+| CLK to SAE, calibration           | 2.059 ns  | 2.192 ns  |
++-----------------------------------+-----------+-----------+
+| RBLR's fall, 90% to 60% of VDD    | 3.07 V/ns | 2.54 V/ns |
++-----------------------------------+-----------+-----------+
+| read of a 0, least margin         | 76.2 mV   | 90.3 mV   |
++-----------------------------------+-----------+-----------+
+
+critical_read gives a read access of 2.900 ns at slow_cold (signoff sim run while working), against 3.32 ns with the delay chain.
