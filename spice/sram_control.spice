@@ -43,9 +43,11 @@ XRPHB RPH RPH_I VDD VSS sg13g2_buf_4
 XWPH WPH_I CKW WRITE VDD VSS sg13g2_and2_1
 XWPHB WPH WPH_I VDD VSS sg13g2_buf_8
 
-* replica word line in read and calibration cycles, never in writes
+* Replica word line in read and calibration cycles, never in writes. Its buffer is a size
+* weaker than RPH's, since with buf_2 RWLR led the far cell's RWL by 2.4 ps at typical and 7.1 ps
+* at fast_hot.
 XRWLR RWLR_I CKW MODE VDD VSS sg13g2_and2_1
-XRWLRB RWLR_EN RWLR_I VDD VSS sg13g2_buf_2
+XRWLRB RWLR_EN RWLR_I VDD VSS sg13g2_buf_1
 
 * SAE when the replica has fallen to the detector's trip. DONE takes the and3's
 * input nearest the output, since it arrives last.
