@@ -264,7 +264,7 @@ Each stand-in is at least its term at both corners, from replica_spread without 
 +----------------------------------------+---------------+---------------+
 | loss to the stand-ins                  | 112.2 mV      | 108.0 mV      |
 +----------------------------------------+---------------+---------------+
-| all stand-ins, 64 rows                 | WEAK64_COLD   | WEAK64_HOT    |
+| all stand-ins, 64 rows                 | 82.0 mV       | 51.4 mV       |
 +----------------------------------------+---------------+---------------+
 | required                               | 14 mV         | 14 mV         |
 +----------------------------------------+---------------+---------------+
