@@ -131,8 +131,9 @@ def transistor_deck(header, netlist, buffers, text, root):
         raise MeasurementError(f"{CRITICAL_READ} does not hold ones in row {READ_ROW}")
     deck = ["model_compare: critical read from a preset state, one edge",
             f".include {header}", f".include {netlist}", buffers, *lines, "",
-            "* Straight to gmin stepping, which the presets need anyway, a fifth less time",
-            ".option noopiter", "",
+            "* Straight to gmin stepping, which the presets need anyway, a fifth less time. The",
+            "* row wires' floating segments stall it without a 1 TOhm shunt on every node.",
+            ".option noopiter rshunt=1e12", "",
             "* stimulus, every input settled before the edge",
             "VDD VDD 0 {vdd}", "VDDB VDDB 0 {vdd}", "VREFS VREFS 0 {vdd-vref_drop}",
             f"VSCLK SCLK 0 pulse(0 {{vdd}} {EDGE_NS}n 100p 100p 4.9n 10n)",
@@ -198,7 +199,10 @@ def block_deck(path, header, netlist, buffers, parameters=None):
     return "\n".join([text[0], f".include {header}", f".include {netlist}", buffers] + body) + "\n"
 
 
-CONTROL_NAMES = ["t_rwl_ns", "t_sae_ns", "t_pre_ns", "t_smp_ns", "t_rph_ns"]
+CONTROL_NAMES = ["t_rwl_ns", "t_sae_ns", "t_pre_ns", "t_smp_ns", "t_rph_ns", "t_rwlr_ns", "t_done_ns", "rblr_done_v"]
+# sram_replica: m column shares of RBL's load and m times k read stacks
+REPLICA_BITLINES = 4
+REPLICA_STACKS = 16
 COLUMN_NAMES = ["half", "rbl_pulse_start", "rbl_pulse_end", "rbl_leak_start", "rbl_leak_end",
                 "vref_zero", "sae_zero", "rbl_zero", "ref_zero", "rbl_zero_early", "ref_zero_early",
                 "rbl_zero_kicked", "ref_zero_kicked", "set_zero", "q_zero", "q_zero_high", "q_zero_low",
@@ -219,12 +223,38 @@ LOG_RISE = math.log(4.0)
 
 
 def control_parameters(values):
-    t_rwl, t_sae, t_pre, t_smp, t_rph = required(values, CONTROL_NAMES, CONTROL_DECK)
+    t_rwl, t_sae, t_pre, t_smp, t_rph, t_rwlr, t_done, rblr_done = required(values, CONTROL_NAMES, CONTROL_DECK)
     if not 0 < t_pre < t_sae and 0 < t_smp < t_sae:
         raise MeasurementError("PRE_B and SMP do not switch between the edge and SAE")
     if not 0 < t_rph < t_rwl < t_sae:
         raise MeasurementError(f"RPH, RWL and SAE at {t_rph:.3f}, {t_rwl:.3f} and {t_sae:.3f} ns are out of order")
-    return {"t_rwl_ns": t_rwl, "t_sae_ns": t_sae}, t_sae - t_rph
+    if not 0 < t_rwlr < t_done < t_sae:
+        raise MeasurementError(f"RWLR, DONE and SAE at {t_rwlr:.3f}, {t_done:.3f} and {t_sae:.3f} ns are out of order")
+    control = {"t_rwl_ns": t_rwl, "t_rwlr_ns": t_rwlr, "detector_delay_ns": t_sae - t_done,
+               "replica_fall_ns": t_done - t_rwlr, "rblr_done_v": rblr_done}
+    return control, t_sae - t_rph
+
+
+def replica_parameters(control, column, vdd):
+    """The replica's trip and its stacks' current against the cell's, from the control deck's fall.
+
+    RBLR carries REPLICA_BITLINES times RBL's capacitance and falls by the trip in
+    replica_fall_ns under REPLICA_STACKS stacks.
+    """
+    trip_mv = 1e3 * (vdd - control["rblr_done_v"])
+    if not 0 < trip_mv < 1e3 * vdd:
+        raise MeasurementError(f"RBLR at DONE lies {trip_mv:.1f} mV below VDD")
+    charge_fc = REPLICA_BITLINES * column["bitline_cap_ff"] * 1e-3 * trip_mv
+    ratio = charge_fc / (control["replica_fall_ns"] * REPLICA_STACKS * column["cell_current_ua"])
+    return {
+        "t_rwl_ns": control["t_rwl_ns"],
+        "t_rwlr_ns": control["t_rwlr_ns"],
+        "replica_bitlines": float(REPLICA_BITLINES),
+        "replica_stacks": float(REPLICA_STACKS),
+        "replica_trip_mv": trip_mv,
+        "replica_current_ratio": ratio,
+        "detector_delay_ns": control["detector_delay_ns"],
+    }
 
 
 def kick_law(values):
@@ -622,7 +652,7 @@ def main():
         column = column_parameters(measures(run_ngspice(write_deck(
             folder, "model_column.sp", block_deck(os.path.join(root, COLUMN_DECK), header, netlist, buffers,
                                                   {"sae_gap": f"{gap:.4f}n"})), folder)), vdd)
-        parameters = {**control, **column}
+        parameters = {**replica_parameters(control, column, vdd), **column}
         model = run_model(folder, root, parameters, vdd, vdd - vref_drop)
         read = transistor_read(folder, header, netlist, buffers, root)
     except (OSError, MeasurementError, KitCellError) as error:

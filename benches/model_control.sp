@@ -1,4 +1,4 @@
-model_control: clock to RPH, RWL, SAE, PRE_B and SMP through sram_control and sram_decoder, read of row 15
+model_control: clock to RPH, RWL, RWLR, DONE, SAE, PRE_B and SMP through sram_control, sram_decoder and sram_replica, read of row 15
 * Used by benches/model_compare.py, which adds the corner's header and netlist.
 .include ../spice/sram_decoder.spice
 
@@ -20,10 +20,19 @@ XBA0 A0 VDDB VDDB 0 sg13g2_buf_1
 XRDY READY VDDB VDDB 0 sg13g2_buf_1
 XCEN CAL_EN 0 VDDB 0 sg13g2_buf_1
 
-XCTL CLK CE WE A3 A2 A1 A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CAL_EN READY AR3 AR2 AR1 AR0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WPH RPH PRE_B SMP CAL SRCH SAE VDD 0 sram_control
+XCTL CLK CE WE A3 A2 A1 A0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 CAL_EN READY AR3 AR2 AR1 AR0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WPH RPH PRE_B SMP CAL SRCH SAE RWLR_EN DONE VDD 0 sram_control
 XDEC AR3 AR2 AR1 AR0 WPH RPH WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 VGND15 VGND14 VGND13 VGND12 VGND11 VGND10 VGND9 VGND8 VGND7 VGND6 VGND5 VGND4 VGND3 VGND2 VGND1 VGND0 VDD 0 sram_decoder
 
-* row 15 as in sram_array, 16 cells storing 1 on precharged read bitlines
+* replica and its four tiles, as in sram16x16_core
+XREP RWLR_EN RBLR DONE VDD 0 sram_replica
+XRR0 RBLR VDD 0 sram_ref_load
+XRR1 RBLR VDD 0 sram_ref_load
+XRR2 RBLR VDD 0 sram_ref_load
+XRR3 RBLR VDD 0 sram_ref_load
+CWRWLR_EN RWLR_EN 0 32f
+
+* Row 15, 16 cells storing 1 on precharged read bitlines, with its wires lumped. The
+* array's 88 ohm of RWL add about 1.4 ps at the far cell, which the deck leaves out.
 CWWWL15 WWL15 0 32f
 CWRWL15 RWL15 0 32f
 CWVGND15 VGND15 0 40f
@@ -91,11 +100,16 @@ meas tran t_sae_ns trig v(CLK) val=$&half rise=1 targ v(SAE) val=$&half rise=1
 meas tran t_pre_ns trig v(CLK) val=$&half rise=1 targ v(PRE_B) val=$&half rise=1
 meas tran t_smp_ns trig v(CLK) val=$&half rise=1 targ v(SMP) val=$&half fall=1
 meas tran t_rph_ns trig v(CLK) val=$&half rise=1 targ v(RPH) val=$&half rise=1
+meas tran t_rwlr_ns trig v(CLK) val=$&half rise=1 targ v(xrep.rwlr15) val=$&half rise=1
+meas tran t_done_ns trig v(CLK) val=$&half rise=1 targ v(DONE) val=$&half rise=1
+meas tran rblr_done_v find v(RBLR) when v(DONE)=$&half rise=1
 let t_rwl_ns = t_rwl_ns * 1e9
 let t_sae_ns = t_sae_ns * 1e9
 let t_pre_ns = t_pre_ns * 1e9
 let t_smp_ns = t_smp_ns * 1e9
 let t_rph_ns = t_rph_ns * 1e9
-print t_rwl_ns t_sae_ns t_pre_ns t_smp_ns t_rph_ns
+let t_rwlr_ns = t_rwlr_ns * 1e9
+let t_done_ns = t_done_ns * 1e9
+print t_rwl_ns t_sae_ns t_pre_ns t_smp_ns t_rph_ns t_rwlr_ns t_done_ns rblr_done_v
 .endc
 .end

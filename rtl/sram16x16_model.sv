@@ -3,7 +3,9 @@
 // Real-number model of sram16x16 for chip simulations. An access starts on the
 // rising edge of CLK. In a read the selected cell discharges its RBL at the
 // cell current over the bitline capacitance from the RWL edge on, the
-// unselected cells leak, and at SAE each StrongARM compares RBL with REF, both
+// unselected cells leak, and SAE fires once the replica bitline, carrying
+// replica_bitlines times RBL's load, has fallen to the detector's trip under
+// replica_stacks read stacks. At SAE each StrongARM compares RBL with REF, both
 // kicked down by the latch, against its trimmed threshold. It resolves after a
 // time that grows with the log of the inverse input, and the SR latch and the
 // output driver carry the decision to Q. The real start-up controller runs the
@@ -29,26 +31,31 @@ module sram16x16_model (
 
   // Parameters. The defaults are typical's: model_compare's fit at typical, and
   // trim_step's step and SRCH shift there, without mismatch.
-  real t_rwl_ns = 1.15524;
-  real t_sae_ns = 1.86441;
-  real cell_current_ua = 34.6611;
+  real t_rwl_ns = 0.921918;
+  real t_rwlr_ns = 0.991355;
+  real replica_bitlines = 4.0;
+  real replica_stacks = 16.0;
+  real replica_trip_mv = 870.327;
+  real replica_current_ratio = 0.766827;
+  real detector_delay_ns = 0.240694;
+  real cell_current_ua = 35.0801;
   real bitline_cap_ff = 30.1799;
   real leakage_na = 0.0432579;
-  real precharge_kick_mv = 12.5254;
-  real ref_sample_mv = 15.101;
-  real ref_coupling = 0.0819998;
-  real kick_ref_mv = 301.991;
-  real kick_slope_mv_per_v = 173.679;
+  real precharge_kick_mv = 12.7061;
+  real ref_sample_mv = 15.114;
+  real ref_coupling = 0.0825528;
+  real kick_ref_mv = 316.24;
+  real kick_slope_mv_per_v = 128.288;
   real trim_step_mv = 5.4791;
   real search_shift_steps = 0.4899;
-  real sa_delay_high_ns = 0.319358;
-  real sa_delay_low_ns = 0.348301;
-  real sa_tau_ns = 0.0221559;
-  real latch_rise_ns = 0.100176;
-  real latch_fall_ns = 0.168706;
-  real drive_rise_kohm = 2.15178;
-  real drive_fall_kohm = 2.08253;
-  real q_load_ff = 20;
+  real sa_delay_high_ns = 0.320419;
+  real sa_delay_low_ns = 0.342087;
+  real sa_tau_ns = 0.0223451;
+  real latch_rise_ns = 0.100066;
+  real latch_fall_ns = 0.168621;
+  real drive_rise_kohm = 2.15322;
+  real drive_fall_kohm = 2.07856;
+  real q_load_ff = 20.0;
   real noise_uv = 0.0;
   real noise_seed = 1.0;
 
@@ -89,7 +96,12 @@ module sram16x16_model (
   // Icarus compares a string against a case label wrongly, so we test in turn.
   task automatic set_parameter(input string name, input real value);
     if (name == "t_rwl_ns") t_rwl_ns = value;
-    else if (name == "t_sae_ns") t_sae_ns = value;
+    else if (name == "t_rwlr_ns") t_rwlr_ns = value;
+    else if (name == "replica_bitlines") replica_bitlines = value;
+    else if (name == "replica_stacks") replica_stacks = value;
+    else if (name == "replica_trip_mv") replica_trip_mv = value;
+    else if (name == "replica_current_ratio") replica_current_ratio = value;
+    else if (name == "detector_delay_ns") detector_delay_ns = value;
     else if (name == "cell_current_ua") cell_current_ua = value;
     else if (name == "bitline_cap_ff") bitline_cap_ff = value;
     else if (name == "leakage_na") leakage_na = value;
@@ -134,7 +146,9 @@ module sram16x16_model (
       $fclose(handle);
     end
     if (!(bitline_cap_ff > 0.0 && sa_tau_ns > 0.0 && trim_step_mv > 0.0 && q_load_ff >= 0.0
-          && cell_current_ua >= 0.0 && leakage_na >= 0.0 && noise_uv >= 0.0))
+          && cell_current_ua > 0.0 && leakage_na >= 0.0 && noise_uv >= 0.0
+          && replica_bitlines > 0.0 && replica_stacks > 0.0 && replica_trip_mv > 0.0
+          && replica_current_ratio > 0.0 && detector_delay_ns >= 0.0))
       $fatal(1, "sram16x16_model: a parameter lies outside its range");
     noise_state = $rtoi(noise_seed);
   end
@@ -165,12 +179,21 @@ module sram16x16_model (
     return best;
   endfunction
 
+  // SAE from the replica: RBLR falls by the trip at the current of its stacks
+  // over its load, and the detector and the SAE buffer follow.
+  function automatic real t_sae_ns();
+    real replica_cap_ff, replica_current_ua;
+    replica_cap_ff = replica_bitlines * bitline_cap_ff;
+    replica_current_ua = replica_stacks * replica_current_ratio * cell_current_ua;
+    return t_rwlr_ns + replica_cap_ff * 1.0e-3 * replica_trip_mv / replica_current_ua + detector_delay_ns;
+  endfunction
+
   // read bitline and reference at SAE
   function automatic real rbl_at_sae(input bit cell_one, input int leaking_cells);
     real charge_fc, level;
-    charge_fc = leaking_cells * leakage_na * 1.0e-3 * t_sae_ns;
-    if (cell_one && t_sae_ns > t_rwl_ns)
-      charge_fc += cell_current_ua * (t_sae_ns - t_rwl_ns);
+    charge_fc = leaking_cells * leakage_na * 1.0e-3 * t_sae_ns();
+    if (cell_one && t_sae_ns() > t_rwl_ns)
+      charge_fc += cell_current_ua * (t_sae_ns() - t_rwl_ns);
     level = VDD + 1.0e-3 * precharge_kick_mv - charge_fc / bitline_cap_ff;
     return level > 0.0 ? level : 0.0;
   endfunction
@@ -219,7 +242,7 @@ module sram16x16_model (
     bit high;
     margin_mv = input_mv(rbl, ref_level) + noise_mv() - threshold_mv(column, code(column), search);
     high = margin_mv > 0.0;
-    delay_ns = t_sae_ns + resolve_ns(high ? margin_mv : -margin_mv, high) + output_ns(!high);
+    delay_ns = t_sae_ns() + resolve_ns(high ? margin_mv : -margin_mv, high) + output_ns(!high);
     decision[column] <= #(delay_ns) high;
     Q[column] <= #(delay_ns) !high;
   endtask

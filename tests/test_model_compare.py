@@ -68,17 +68,62 @@ def test_garbled_or_missing_figures_fail():
 
 # control deck
 
+def control_values(**changes):
+    values = {"t_rwl_ns": 1.60, "t_sae_ns": 2.10, "t_pre_ns": 1.0, "t_smp_ns": 0.95, "t_rph_ns": 1.35,
+              "t_rwlr_ns": 1.65, "t_done_ns": 1.95, "rblr_done_v": 0.68}
+    values.update(changes)
+    return values
+
+
 def test_control_known_answer():
+    control, gap = model_compare.control_parameters(control_values())
+    assert control["t_rwl_ns"] == pytest.approx(1.60)
+    assert control["t_rwlr_ns"] == pytest.approx(1.65)
+    assert control["replica_fall_ns"] == pytest.approx(0.30)
+    assert control["detector_delay_ns"] == pytest.approx(0.15)
+    assert gap == pytest.approx(2.10 - 1.35)
+
+
+def test_control_regression_at_slow_cold():
     control, gap = model_compare.control_parameters(case("control_slow_cold.txt"))
-    assert control["t_rwl_ns"] == pytest.approx(1.5882, abs=1e-4)
-    assert control["t_sae_ns"] == pytest.approx(2.4842, abs=1e-4)
-    assert gap == pytest.approx(2.4842 - 1.3635, abs=1e-4)
+    assert control["t_rwl_ns"] == pytest.approx(1.3458, abs=1e-4)
+    assert control["detector_delay_ns"] == pytest.approx(2.2437 - 1.8665, abs=1e-4)
+    assert gap == pytest.approx(2.2437 - 1.1215, abs=1e-4)
+    figures = model_compare.replica_parameters(control, {"bitline_cap_ff": 30.31, "cell_current_ua": 21.54}, 1.08)
+    assert figures["replica_trip_mv"] == pytest.approx(833.2, abs=0.1)
+    assert figures["replica_current_ratio"] == pytest.approx(0.766, abs=0.001)
+
+
+def test_replica_known_answer():
+    control, _ = model_compare.control_parameters(control_values())
+    column = {"bitline_cap_ff": 30.0, "cell_current_ua": 20.0}
+    figures = model_compare.replica_parameters(control, column, 1.08)
+    assert figures["replica_trip_mv"] == pytest.approx(400.0)
+    # m times 30 fF falls 400 mV in 0.3 ns under m k stacks of 20 uA
+    charge_fc = model_compare.REPLICA_BITLINES * 30.0 * 0.4
+    assert figures["replica_current_ratio"] == pytest.approx(
+        charge_fc / (0.3 * model_compare.REPLICA_STACKS * 20.0))
+    # a weaker cell at the same fall means stronger stacks against it
+    weak = model_compare.replica_parameters(control, {"bitline_cap_ff": 30.0, "cell_current_ua": 10.0}, 1.08)
+    assert weak["replica_current_ratio"] == pytest.approx(2 * figures["replica_current_ratio"])
 
 
 def test_control_swapped_edges_fail():
-    values = {"t_rwl_ns": 2.5, "t_sae_ns": 1.6, "t_pre_ns": 1.0, "t_smp_ns": 0.95, "t_rph_ns": 1.3}
     with pytest.raises(MeasurementError):
-        model_compare.control_parameters(values)
+        model_compare.control_parameters(control_values(t_rwl_ns=2.5, t_sae_ns=1.6))
+    # DONE before RWLR
+    with pytest.raises(MeasurementError):
+        model_compare.control_parameters(control_values(t_done_ns=1.5))
+    # DONE after SAE
+    with pytest.raises(MeasurementError):
+        model_compare.control_parameters(control_values(t_done_ns=2.2))
+
+
+def test_replica_trip_outside_supply_fails():
+    for level in (1.2, -0.1):
+        control, _ = model_compare.control_parameters(control_values(rblr_done_v=level))
+        with pytest.raises(MeasurementError):
+            model_compare.replica_parameters(control, {"bitline_cap_ff": 30.0, "cell_current_ua": 20.0}, 1.08)
 
 
 # column deck
