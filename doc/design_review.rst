@@ -84,3 +84,68 @@ The plan was reviewed before any design work by reading and arithmetic, with no 
      - layout_rules in signoff/column_sense.toml (own rows nplus_tie_distance and wide_space_violations), tests/test_rule_check.py, the fault entry upper_ties_dropped
 
 One change to the architecture came after this table, from the 50-seed record of column_trim rather than from a review. The architecture opens SMP and CAL on the same edge in a calibration cycle. The two switches race, and the charge that they leave puts about -0.5 mV on RBL less REF at SAE, with a spread of 0.45 to 0.7 mV over seeds, so the search trimmed each column to that input instead of to zero and ended one code low in a few seeds. sram_control now holds CAL closed all through calibration, so every decision of the search sees RBL and REF shorted. Reads are unchanged, since CAL stays open outside calibration. This change has not been reviewed by anyone outside the design work. It is covered by column_trim and by the record of ``make mismatch``.
+
+Third and fourth rounds
+-----------------------
+
+A third round read the landed macro's netlists, benches, records and documents without simulating, beside a clean-clone CI run, and gave cases 14 to 18. A fourth round read the plan for the replica, the row wires, the 64-word version and the CPU budget by reading and arithmetic, and gave cases 19 to 23. Cases 20 and 22 rest on the 64-word rows, which the 64-word configuration will hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - signoff's faults check rebuilt the layout in several copies at once, and the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder, so one KLayout run deleted a file that another was importing.
+     - breaks CI (at random)
+     - Every KLayout run that draws with the kit's PCells takes a temporary folder of its own.
+     - the layout rules of the Makefile, signoff's faults check in CI
+   * - 15
+     - The SAE delay chain is fixed for 16 rows. On a 64-row RBL the read of a 1 would fall about 200 mV by SAE, and a -3 sigma cell at slow_hot would not pass REF.
+     - fails the 64-word version
+     - SAE is timed by the replica bitline in sram_replica, and the delay chain is gone.
+     - own rows read_margin_sae_one and _zero, weak_read_one_16 and weak_read_one_64
+   * - 16
+     - The read margin rows ran at slow_cold and fast_hot only, while the cell is weakest at slow_hot, and sf_cold and fs_hot never ran a read.
+     - hides a failure
+     - The read margin rows run at every corner of the configuration, slow_hot included.
+     - read_margin_sae_one and _zero at six corners
+   * - 17
+     - The kick rows took the SAE kick with RBL and REF both at VREF, where it matches by construction. In a read of a 0 RBL sits 150 mV higher and takes the larger kick.
+     - hides a failure
+     - column_read and column_64 take the kick in the state of a read of a 0 and print its common and differential parts. The differential part misses the rows' 3 mV, which stands on the pending list, and the read margins at SAE count it.
+     - kick_mismatch, kick_mismatch_64
+   * - 18
+     - offset_after_trim is measured in a state that neither the search nor a read has, and the read right after READY ran on no transistor bench, while half of the macro bench's writes left their cells as they were.
+     - hides a failure
+     - The locked row keeps its definition, and column_trim prints beside it, at every corner and seed, the precharge's turn-off kick on RBL, SMP's charge on REF and the offset in a read's state. The macro bench's first access after READY reads a word preset by .ic, and every cell starts opposite to its data. SMP's charge on REF came out below 1 mV in column_trim, far less than the 15 mV that the case estimated, since the dummy switches take most of it.
+     - column_trim's printed figures, macro
+   * - 19
+     - A replica precharged by PRE_B would stay discharged all through calibration, so SAE would fire on the edge that opens SMP, before REF and RBL settle.
+     - hides a failure
+     - RBLR has a precharge gate of its own that follows RWLR_EN, and column_trim fires SAE at the delay that the replica gives at the corner.
+     - own rows sae_delay_calibration (macro) and the short row on read_path that the fault replica_precharge_inverted aims at
+   * - 20
+     - The 64-word macro would cost about 59 CPU seconds a cycle, so its bench and the whole of CI would pass the budget.
+     - breaks CI
+     - The budget becomes 380 CPU minutes with no run over 40, the 64-row cost is measured on a 10-cycle deck first, and the column's merged-finger extraction is measured and kept.
+     - the README's cost a cycle at 16 and 64 rows, the CPU sum of the clean-clone CI run
+   * - 21
+     - With k = 2 and m = 1 a -3.5 sigma cell would leave about -5 mV of margin, and a replica word line taken before the RPH buffer would lead the real RWL.
+     - fails a read
+     - RWLR runs through a copy of the row driver with a full row's load, the replica has m = 4 and k = 4, and the detector is at least ten times a minimum inverter. The datasheet's Replica timing budget names every term.
+     - weak_read_one_16 and weak_read_one_64 at slow_cold and slow_hot, rwlr_lag
+   * - 22
+     - The trim step grows about 1.17 times on a 64-row column, which brings the residual bound near 6 mV at fast_hot.
+     - fails a locked row
+     - The trim rows run again on a column with 64 cells and four REF tiles.
+     - the 64-word configuration's locked offset_after_trim and trim_span, and its own trim_step and search_shift rows
+   * - 23
+     - A row's VGND of minimum Metal1 would rise about 40 mV more at the far cell, and no netlist carried the row wires' resistance.
+     - hides a failure
+     - VGND is estimated as a 1 um Metal3 strap, and the array netlist carries each row wire's estimated resistance and capacitance in one segment a cell, with the foot and the ports at column 0.
+     - foot_vgnd_rise at the far cell in bitline_leakage, read_path's read margins at the far cell

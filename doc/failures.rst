@@ -207,3 +207,8 @@ Layout builds that deleted each other's files
 ---------------------------------------------
 
 A clean-clone CI run failed at random in signoff's faults check, which rebuilds the layout in several fault copies at once. The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder, so one KLayout process deleted a module that another was importing (`FileNotFoundError` on a file named after the varicap PCell, and then a failed fault build). Six builds at once sharing /tmp failed 5 times in 30, and with a temporary folder each none of 30 failed. The layout rule of the Makefile now gives every KLayout run that draws with the PCells a folder of its own through TMPDIR.
+
+Kick that is not common mode in a read of a 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kick rows first took the SAE kick with RBL and REF both at VREF, where it matches by construction (about 1 mV). Taken in the state of a read of a 0, with RBL at its precharge level and REF 150 mV lower, the input device on RBL sits further into inversion, takes more channel charge when the tail turns on, and kicks its node harder. On the extracted column the differential part is 38.7 mV at fast_hot and 58.4 mV at slow_cold on 16 rows, and 30.5 mV at slow_cold on 64 rows, against the own rows' 3 mV. The part scales with RBL less REF and vanishes at the trip point, so it costs the read margin rather than the offset, and read_margin_sae_zero counts it. We tried three fixes on the column (column_read and column_64 through `signoff sim`, read_path, trim_step and column_trim where they bear). A cross-coupled capacitor from each input to the other side's integrating node cancels the kick at one corner only, since the value that cancels it moves from 5.53 fF at slow_cold to 6.44 fF at fast_hot. With 4 fF between RBL and REF added it held 2.95 mV with ideal capacitors, but 5.9 to 7.9 mV once the capacitors follow the kit's MIM corners, and it cut the span at slow_cold to 41.8 mV. Halving the input pair cut the differential part by a third and pushed the trim step past its budget. About 28 fF of MIM on each input cut it by 40% and took 400 mV from the read of a 1 at slow_cold. Meeting 3 mV needs about a twentieth of today's differential charge, out of reach of this input stage, so kick_mismatch and kick_mismatch_64 stand on the pending list with their best figures.

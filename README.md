@@ -10,13 +10,15 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
  +-v--------------------+  WPH, D   +--------------------------------+|
  | sram_control         |---------->| sram_write_driver x16  BL, BLB ||
  |  input flops, phases |           +--------------------------------+|
- |  SAE delay, cal mode |  A, RPH   | sram_array 16 x 16 sram_bitcell||
- +-+------------------+-+--+        +------------+-------------------+|
-   | PRE_B SMP CAL SAE|    |                     | RBL x16            |
-   |                  |  +-v-----------------+   | WWL, RWL, VGND x16 |
-   |                  |  | sram_decoder      |---+                    |
-   |                  |  |  sram_row_driver  |                        |
-   |                  |  +-------------------+                        |
+ |  SAE, cal mode       |  A, RPH   | sram_array 16 x 16 sram_bitcell||
+ +-+----+----^--------+-+--+        +------------+-------------------+|
+   |    |    |        |    |                     | RBL x16            |
+   | RWLR_EN DONE     |  +-v-----------------+   | WWL, RWL, VGND x16 |
+   |  +-v----+------+ |  | sram_decoder      |---+                    |
+   |  | sram_replica| |  |  sram_row_driver  |                        |
+   |  | RBLR, tiles | |  +-------------------+                        |
+   |  +-------------+ |                                               |
+   | PRE_B SMP CAL    | SAE                                           |
    |  +---------------v-----------------------------------------+     |
    +->| sram_column_sense x16 and sram_ref_load x16 (REF)        |<----+
       +---------+-----------------------------+-------------------+
