@@ -212,3 +212,8 @@ Kick that is not common mode in a read of a 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kick rows first took the SAE kick with RBL and REF both at VREF, where it matches by construction (about 1 mV). Taken in the state of a read of a 0, with RBL at its precharge level and REF 150 mV lower, the input device on RBL sits further into inversion, takes more channel charge when the tail turns on, and kicks its node harder. On the extracted column the differential part is 38.7 mV at fast_hot and 58.4 mV at slow_cold on 16 rows, and 30.5 mV at slow_cold on 64 rows, against the own rows' 3 mV. The part scales with RBL less REF and vanishes at the trip point, so it costs the read margin rather than the offset, and read_margin_sae_zero counts it. We tried three fixes on the column (column_read and column_64 through `signoff sim`, read_path, trim_step and column_trim where they bear). A cross-coupled capacitor from each input to the other side's integrating node cancels the kick at one corner only, since the value that cancels it moves from 5.53 fF at slow_cold to 6.44 fF at fast_hot. With 4 fF between RBL and REF added it held 2.95 mV with ideal capacitors, but 5.9 to 7.9 mV once the capacitors follow the kit's MIM corners, and it cut the span at slow_cold to 41.8 mV. Halving the input pair cut the differential part by a third and pushed the trim step past its budget. About 28 fF of MIM on each input cut it by 40% and took 400 mV from the read of a 1 at slow_cold. Meeting 3 mV needs about a twentieth of today's differential charge, out of reach of this input stage, so kick_mismatch and kick_mismatch_64 stand on the pending list with their best figures.
+
+Operating point lost to the row wires' segments
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the array carried each row wire as 16 segments of 5.5 or 0.88 ohm, the transient's operating point of the whole-array decks failed. critical_read at slow_cold went through dynamic and true gmin stepping and source stepping, all failed, and ngspice fell back to a transient operating point, 14 minutes into the run. model_compare's preset read stopped on a time step too small after 9 CPU minutes. A plain .op of the same deck converged at once, and so did the transient with the old lumped array, so the cells' .ic on a chain of floating low-ohm segments was the trouble. A shunt of 1 TOhm from every node to ground (`.option rshunt=1e12`) lets both find their operating point at once. It draws 1.3 pA at 1.32 V from a node, against 6.6 nA of leakage on an RBL at fast_hot.
