@@ -92,14 +92,14 @@ Every access starts on the rising edge of CLK and is self-timed from it. The flo
 Read
 ~~~~
 
-On a read the decoder raises the read word line (RWL) of the addressed row. Every cell of the row that stores a 1 discharges its RBL through its read stack, while a cell that stores a 0 leaves RBL at its precharge level. After a delay chain SAE fires the 16 StrongARM latches, each of which compares its RBL with its REF, and the column's set-reset latch drives Q. RWL then falls, RBL is precharged again and REF is sampled from VREF in the low phase of the clock, ready for the next edge.
+On a read the decoder raises the read word line (RWL) of the addressed row. Every cell of the row that stores a 1 discharges its RBL through its read stack, while a cell that stores a 0 leaves RBL at its precharge level. At the same time a replica word line (RWLR) starts a dummy row of 16 read stacks on the replica bitline RBLR, which carries four bitlines' load and so falls four times as fast as an RBL under one cell. When RBLR crosses the detector's trip, DONE fires SAE, and the 16 StrongARM latches each compare their RBL with their REF. The column's set-reset latch drives Q. RWL then falls, RBL and RBLR are precharged again and REF is sampled from VREF in the low phase of the clock, ready for the next edge. Since SAE waits for the replica's cells, the time to SAE follows the cell's read current over corners, and the signal at SAE stays about the same. The section Replica timing budget below gives the terms.
 
 Q is valid within read_access of the rising edge at slow_cold, and within read_access_slow_hot at slow devices, 1.08 V and 105 C. The figure is taken on the critical read bench: the far row and the far column with every other cell present, all 16 cells of the read row storing 1, so that the row's foot carries 16 read currents, and Q toggling both ways. It is the slower of a falling and a rising Q, where Q crosses half the supply into 20 fF.
 
 .. figure:: read_waves.png
    :alt: CLK, RWL, SAE, RBL, REF and Q of column 15 in two reads at slow_cold
 
-   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop together when SAE fires, since the kick of the input pair's channel charge is common mode. Drawn by doc/make_plots.py from the waveform file that critical_read wrote at slow_cold in the clean-clone CI run of commit fb7a4f5.
+   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop when SAE fires, from the kick of the input pair's channel charge. The kick is common mode only where RBL and REF stand at the same level. In the read of a 0 RBL stands higher and takes the larger kick, and the difference, which grows with RBL less REF, eats part of that read's margin. Drawn by doc/make_plots.py from the waveform file that critical_read wrote at slow_cold in the clean-clone CI run of commit fb7a4f5.
 
 Write
 ~~~~~
@@ -192,13 +192,13 @@ The model is connected like the macro, with the supply and the reference given a
       .Q(data_out), .READY(ready), .VDD(vdd), .VREF(vdd - 0.15)
     );
 
-The model's parameters are the cell current, the bitline capacitance, the leakage, the REF kick, the trim step, the shift of the search's half step, the delays, the StrongARM's time constant and the output delay and load. Each has a typical default in the model's file. At time zero the model reads the file named by the plusarg ``+sram16x16_params=FILE``, with one ``name value`` line per parameter, and an unknown name or a line that does not parse stops the simulation with $fatal. model_compare fits the parameters at each corner from two block decks, and a signoff run leaves the fitted file of each corner as spec/model_compare/CORNER/model_parameters.txt in its folder. That file holds no trim step or search shift, so add ``trim_step_mv`` and ``search_shift_steps`` from the figures of trim_step at the same corner of the run (spec/trim_step/CORNER/command.log gives them as step_15_16_mv and search_shift_steps). Without them the model keeps typical's.
+The model's parameters are the cell current, the bitline capacitance, the leakage, the REF kick, the trim step, the shift of the search's half step, the delays to RWL and RWLR, the replica's load, stacks, current ratio and switching point, the detector's delay, the StrongARM's time constant and the output delay and load. Each has a typical default in the model's file. At time zero the model reads the file named by the plusarg ``+sram16x16_params=FILE``, with one ``name value`` line per parameter, and an unknown name or a line that does not parse stops the simulation with $fatal. model_compare fits the parameters at each corner from two block decks, and a signoff run leaves the fitted file of each corner as spec/model_compare/CORNER/model_parameters.txt in its folder. That file holds no trim step or search shift, so add ``trim_step_mv`` and ``search_shift_steps`` from the figures of trim_step at the same corner of the run (spec/trim_step/CORNER/command.log gives them as step_15_16_mv and search_shift_steps). Without them the model keeps typical's.
 
 Each column's untrimmed offset is ``real offset_mv [0:15]`` in mV, 0 by default, and the model's file says which sign is which. A testbench may set it hierarchically before it releases RST_N, for example ``memory.offset_mv[3] = 12.5;``. The search then runs in the real controller, whose codes are ``memory.controller.trim``. ``memory.nearest_code(column)`` returns the code with the smallest trimmed residual for that column's offset, and ``memory.residual_mv(column, code)`` the residual at a code, so a bench can check that the search ended on the nearest code.
 
 ``memory.railed`` has one bit per column, which goes high when the column's final code is 0 or 31, and the model prints a line starting with ``sram16x16_model: warning:`` that names the column. A railed column means that its offset lies beyond the trim span, so its reads can't be trusted. A chip simulation should fail on that line.
 
-The model follows the circuit's equations: the RWL delay, RBL falling at the cell current over the bitline capacitance, the leakage of the unselected cells, the kick on REF, each column's offset and trim step, the search, the StrongARM's resolution time against its input, and the latch and output delay into the load. As on the macro, CE is ignored until READY. Q follows the sense amplifiers in every calibration cycle, as the macro's does, and holds its last value after READY until the next read. It does not cover the supply current, the cells' margins, retention at low supply, setup and hold on the inputs or noise, so it gives no power figure, no hold or write failure and no timing violation.
+The model follows the circuit's equations: the RWL delay, RBL falling at the cell current over the bitline capacitance, SAE once RBLR has fallen to the detector's switching point at its stacks' current over its load and the detector's delay has passed, the leakage of the unselected cells, the kick on REF, each column's offset and trim step, the search, the StrongARM's resolution time against its input, and the latch and output delay into the load. As on the macro, CE is ignored until READY. Q follows the sense amplifiers in every calibration cycle, as the macro's does, and holds its last value after READY until the next read. It does not cover the supply current, the cells' margins, retention at low supply, setup and hold on the inputs or noise, so it gives no power figure, no hold or write failure and no timing violation.
 
 model_access_error compares the model's read access with one read of the critical path on the transistors, started from a preset state of critical_read's netlist with the extracted column. The last table of the electrical figures gives both at each corner.
 
