@@ -27,13 +27,21 @@ include rtl/logic.mk
 # The PCell library writes its preprocessed modules to fixed names in the temporary
 # folder, so every build takes a folder of its own. Builds of fault copies run at once.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-layout: build/layout/sram_column_sense.gds
+layout: build/layout/sram_column_sense.gds build/merged/sram_column_sense.spice
 
 build/layout/sram_column_sense.gds: layout/sram_column_sense.py spice/sram_column_sense.spice
 	@mkdir -p $(dir $@)
 	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
 	  echo "klayout -zz -r layout/sram_column_sense.py -rd output=$@ (TMPDIR=$$scratch)" && \
 	  TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/sram_column_sense.py -rd output=$@
+
+# Magic's extraction with each device's fingers merged, which the macro's benches simulate
+build/merged/sram_column_sense.spice: build/layout/sram_column_sense.gds layout/merge_fingers.py signoff/column_sense.toml
+	@mkdir -p $(dir $@)
+	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+	  echo "$(SIGNOFF) extract signoff/column_sense.toml sram_column_sense (TMPDIR=$$scratch)" && \
+	  TMPDIR=$$scratch $(SIGNOFF) extract signoff/column_sense.toml sram_column_sense
+	$(PYTHON) layout/merge_fingers.py build/extracted/sram_column_sense.spice $@
 
 unit: build
 	$(PYTHON) -m pytest -q tests
