@@ -1,0 +1,5 @@
+cycle cost case: long
+.option acct
+.tran 200p 200.0000n
+.meas tran bits_read param=96
+.end
