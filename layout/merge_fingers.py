@@ -83,7 +83,9 @@ class Device:
     def line(self):
         # One finger's width and the mean junctions, times m. With ng above 1 the kit's
         # model gives less gate overlap capacitance in a transient than the same fingers
-        # as devices of their own, and with m it gives exactly theirs.
+        # as devices of their own, and with m it gives exactly theirs. The kit divides the
+        # mismatch of Vt and mobility by sqrt(m), so the one draw spreads like the mean of
+        # the fingers' own draws.
         fields = [self.name, self.drain, self.gate, self.source, self.bulk, self.model]
         for key, text in self.parameters.items():
             if key == "w":
