@@ -79,12 +79,21 @@ def array64():
         text = netlists.array()
     finally:
         netlists.ROWS, netlists.WIRE_FF = saved
-    return text.replace("sram_array", "sram64_array").replace("spice/make_netlists.py", "records/make_cycle_decks.py")
+    # Supplies first: ngspice turns a node named like a parameter (vdd) into that parameter
+    # from the 100th node of a subcircuit call on, which would cut the supply off.
+    lines = text.replace("sram_array", "sram64_array").replace("spice/make_netlists.py", "records/make_cycle_decks.py").splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(".subckt sram64_array ") and line.endswith(" VDD VSS"):
+            lines[index] = ".subckt sram64_array VDD VSS " + line[len(".subckt sram64_array "):-len(" VDD VSS")]
+            break
+    else:
+        raise SystemExit("make_cycle_decks: sram_array's ports no longer end in VDD VSS")
+    return "\n".join(lines) + "\n"
 
 
 def decoder64():
     rows = 64
-    ports = " ".join(["A5 A4 A3 A2 A1 A0 WPH RPH", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows), "VDD VSS"])
+    ports = " ".join(["VDD VSS A5 A4 A3 A2 A1 A0 WPH RPH", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows)])
     lines = [f".subckt sram64_decoder {ports}", "* 2-bit predecoders"]
     for low, group in ((0, "P"), (2, "R"), (4, "S")):
         for bit in (low, low + 1):
@@ -112,9 +121,9 @@ def core64():
     lines.append("XCKA CKA CLK VDD VSS sg13g2_buf_2")
     lines.append("XFA5 AR5 AR5_N CKA A5 VDD VDD VSS sg13g2_dfrbp_1")
     lines.append("XFA4 AR4 AR4_N CKA A4 VDD VDD VSS sg13g2_dfrbp_1")
-    lines.append(" ".join(["XDEC AR5 AR4 AR3 AR2 AR1 AR0 WPH RPH", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows), "VDD VSS sram64_decoder"]))
-    lines.append(" ".join(["XARR", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows), bus("BL", columns), bus("BLB", columns),
-                           bus("RBL", columns), "VDD VSS sram64_array"]))
+    lines.append(" ".join(["XDEC VDD VSS AR5 AR4 AR3 AR2 AR1 AR0 WPH RPH", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows), "sram64_decoder"]))
+    lines.append(" ".join(["XARR VDD VSS", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows), bus("BL", columns), bus("BLB", columns),
+                           bus("RBL", columns), "sram64_array"]))
     for column in range(columns):
         lines.append(f"XWD{column} DR{column} WPH BL{column} BLB{column} VDD VSS sram_write_driver")
     for column in range(columns):
