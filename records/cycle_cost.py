@@ -2,8 +2,10 @@
 """CPU seconds a simulated cycle, from the runs of a short and a long cycle deck.
 
 The two decks share the power-up, reset and calibration and differ only in their access
-cycles, so the difference of their analysis times over the difference of their lengths
-leaves the power-up out. Each run must have read every bit right.
+cycles, so the difference of their CPU times over the difference of their lengths leaves
+the power-up out. Each run must have read every bit right. ngspice's own analysis time
+follows the wall clock, which a loaded machine stretches, so each run folder holds the
+user and system seconds that bash's time gave for its signoff sim, in cpu_seconds.
 """
 
 import argparse
@@ -15,7 +17,7 @@ PERIOD = 10e-9
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?"
 TRAN = re.compile(rf"^\.tran\s+({NUMBER})([fpnum]?)\s+({NUMBER})([fpnum]?)\s*$", re.IGNORECASE | re.MULTILINE)
-ANALYSIS = re.compile(rf"^Total analysis time \(seconds\) = ({NUMBER})\s*$", re.MULTILINE)
+CPU = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s*$")
 MEASURE = r"^{name}\s*=\s*({number})\s*$"
 
 
@@ -31,9 +33,9 @@ def measure(log, name, where):
 
 
 def run(folder):
-    """Simulated time, analysis CPU time and bits of one run folder (run.sp, run.log)."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    for path in (deck, log):
+    """Simulated time, CPU time and bits of one run folder (run.sp, run.log, cpu_seconds)."""
+    deck, log, cpu = folder / "run.sp", folder / "run.log", folder / "cpu_seconds"
+    for path in (deck, log, cpu):
         if not path.is_file():
             raise CostError(f"no such file: {path}")
     trans = TRAN.findall(deck.read_text())
@@ -41,16 +43,17 @@ def run(folder):
         raise CostError(f"{deck}: expected one .tran line with a step and a stop time, found {len(trans)}")
     _, _, stop, unit = trans[0]
     stop = float(stop) * SUFFIXES.get(unit.lower(), 1.0)
+    # user and system seconds
+    seconds = CPU.match(cpu.read_text())
+    if not seconds:
+        raise CostError(f"{cpu}: expected user and system seconds, found {cpu.read_text()[:80]!r}")
     text = log.read_text(errors="replace")
-    times = ANALYSIS.findall(text)
-    if len(times) != 1:
-        raise CostError(f"{log}: expected one 'Total analysis time' line, found {len(times)}")
     bits = measure(text, "bits_correct", log)
     read = measure(text, "bits_read", log)
     if read <= 0 or bits != read:
         raise CostError(f"{log}: {bits:g} of {read:g} bits read right")
     measure(text, "calibration_cycles", log)
-    return {"stop": stop, "cpu": float(times[0]), "bits": bits}
+    return {"stop": stop, "cpu": float(seconds.group(1)) + float(seconds.group(2)), "bits": bits}
 
 
 def cost(short, long):
