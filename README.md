@@ -134,6 +134,7 @@ logic_flow takes the controller through the kit's stock OpenROAD flow with the s
 | `make plots` | Draws the read at slow_cold, the trim offsets and the butterflies from a finished signoff run in build/signoff (needs matplotlib), the picture of the layout, and the datasheet's tables (COMMIT= names the run's commit when it is not HEAD) |
 | `make trim-codes` | trim_step at codes 8 and 24 at the five corners of the trim rows, written to doc/records/trim_codes.txt |
 | `make vgnd-before-read` | read_path with VGND15 measured at its RWL edge, and with VGND15 started high, written to doc/records/vgnd_before_read.txt |
+| `make cycle-cost` | The short and long cycle decks at 16 and 64 rows at typical, and the CPU time a simulated cycle from each pair, written to records/cycle_cost.txt |
 | `make model` | Compiles the model with the controller in Icarus |
 | `make model-offsets`, `make model-drift`, `make model-weak-cell` | The model's records from a signoff run (MODEL_CI_RUN, build/signoff/sram16x16 by default), written to doc/records/model_*.txt |
 | `make logic` | The three logic benches through `signoff sim` |
@@ -144,7 +145,7 @@ Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), I
 
 ## Run times
 
-Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit fb7a4f5, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. In the CI run of commit 98d06e2 the macro runs took 29.9 to 31.1 minutes. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked, and logic_flow's is the flow's own figure in the CI run. The extracted column keeps each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
+Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit fb7a4f5, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. In the CI run of commit 98d06e2 the macro runs took 29.9 to 31.1 minutes. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked, and logic_flow's is the flow's own figure in the CI run. In those CI runs the extracted column kept each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
 
 | Bench | CPU time a run | Runs in CI |
 |---|---|---|
@@ -163,6 +164,23 @@ Each ngspice run takes one thread. The macro, low_hold and low_read times below 
 | logic_bench, logic_reset | about 2 seconds | 2, and 1 more under the planted fault |
 
 The macro bench holds 56 cycles: 8 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check. The whole-array decks use the KLU solver, a reltol of 1e-3, the trapezoidal rule with a largest step of 200 ps, and a trtol and xtrtol of 8 (ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present). A trtol of 10 misread zeros at fast_hot. column_trim and trim_step leave out the controller's 75 output buffers of the other 15 columns, and trim_step leaves out the controller.
+
+The benches now simulate the column's extraction with each device's fingers merged (layout/merge_fingers.py, through `extracted` in signoff/sram16x16.toml). The 176 fingers become 83 devices, each with m set to its count of fingers, and all 409 of Magic's capacitors stay. The read margins at SAE agree closely. read_path at slow_cold gives 447.35 mV and 76.13 mV with the fingers and 443.48 mV and 74.72 mV merged, in 56.1 and 55.6 s of CPU time (`signoff sim signoff/sram16x16.toml read_path --corner slow_cold --samples 0`, run while working, the fingers through a copy of the configuration without `extracted`). signoff/column_sense.toml extracts the drawn column for itself, and its drc and lvs pass as before.
+
+We measure the cost of a simulated cycle on two whole-macro decks that differ only in their number of access cycles (`make cycle-cost`, records/make_cycle_decks.py). Both power up, reset and calibrate like the macro bench, then write and read words at typical. The short deck holds 2 access cycles and the long one 12, so the difference of their CPU times over 10 cycles leaves the power-up out. We take user and system time from bash's time around each `signoff sim records/cycle_cost.toml BENCH --corner typical --samples 0`, one bench a run, while working. ngspice's own analysis time follows the wall clock, so on a loaded machine it runs ahead of the CPU time (the 64-row long deck reported 1478 s against 1125 s of CPU time). Every run read all its bits right and calibrated in 7 cycles. These runs shared the machine with other work, which moves the CPU time of one Newton iteration by a sixth or more, so the iteration counts are the steadier comparison.
+
+| Deck and solver settings, at typical | CPU a cycle | Newton iterations a cycle | Power-up, calibration and set-up |
+|---|---|---|---|
+| 16 rows, Magic's extraction with one device a finger | 27.6 s | 689 | 201 s |
+| 16 rows, fingers merged, the settings above | 19.7 s, and 23.0 s under load | 666 | 145 s, and 160 s under load |
+| 16 rows, fingers merged, reltol 2e-3 (not kept) | 19.5 s | 554 | 122 s |
+| 64 rows, fingers merged, the settings above | 55.3 s | 666 | 461 s |
+
+The fingers and the first merged runs shared the machine with one or two other runs. The first merged pair ran in one `signoff sim`, so its figures are analysis times, which matched the CPU time within 1% in the fingers runs at that load. We ran the merged decks again with a load of about 8 runs on 8 cores, and they took the same iterations and 17% more CPU time. Merging the fingers takes 29% off a cycle at 16 rows. Nearly all of the time goes into evaluating the devices (347 of 380 s of analysis in the long merged deck), and a Newton iteration costs 27.5 ms merged against 37.8 ms with the fingers. The macro bench on the merged column took 1206 s of CPU time at typical and 1151 s at fast_hot (`signoff sim signoff/sram16x16.toml macro --corner typical` and `--corner fast_hot`, `--samples 0`, while working). Both read 512 bits and calibrated in 7 cycles, and the supply power came to 0.453 mW at typical and 0.609 mW at fast_hot.
+
+A reltol of 2e-3 cuts a sixth of the Newton iterations but only a few percent of the CPU time a cycle, less than the load moves it. It also loosens the bound on each step's truncation error (trtol times reltol) past that of the trtol of 10 that misread zeros at fast_hot, so the whole-array decks keep a reltol of 1e-3 until a macro run at typical and at fast_hot gives the same figures with it.
+
+The 64-row decks build a 64 by 16 array from the same cells, row driver, column and REF tile, with four REF tiles a column, column wires four times as long and a third 2-to-4 predecoder for the upper address bits. They ran under the heavier load, where a cycle costs 2.4 times the 16-row one, for the same Newton iterations, so the devices set the cost. A 40-cycle run of the 64-word macro would come to about 460 s plus 32 cycles of 55 s, 37 CPU minutes alone, if its power-up costs what the deck's does.
 
 ## Layout of the repository
 
