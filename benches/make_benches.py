@@ -132,8 +132,9 @@ SOLVER = ["", "* KLU, since the sparse solver takes six times longer on the whol
           "* trapezoidal rule takes a fifth fewer Newton iterations than gear. A trtol of 8 rather",
           "* than 7 brings the macro at fast_hot under 19 CPU minutes. Keep it at 8 or less and the",
           "* time step at 200 ps: a trtol of 10 misread zeros at fast_hot, and a larger step stops",
-          "* the power-up with 'timestep too small' on VREF.",
-          ".option klu reltol=1e-3 method=trap trtol=8"]
+          "* the power-up with 'timestep too small' on VREF. The row wires' floating segments stall",
+          "* the operating point without a 1 TOhm shunt on every node.",
+          ".option klu reltol=1e-3 method=trap trtol=8 rshunt=1e12"]
 # Largest time step of the whole-macro decks, taken in the quiet part of each cycle
 STEP = "200p"
 COSIM = ["", "* An XSPICE device drops trtol to 1 for the whole circuit, which doubles the run. We set",
@@ -324,7 +325,9 @@ def critical_read():
              f"XDUT {core_ports()} sram16x16_core",
              *(f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)), "", "* cell data"]
     lines += cell_starts(lambda row, column: row != 14, "xdut.xarr")
-    lines += ["", "* KLU, since the sparse solver takes six times longer on the whole array", ".option klu",
+    lines += ["", "* KLU, since the sparse solver takes six times longer on the whole array, and a 1 TOhm",
+              "* shunt on every node, without which the row wires' floating segments stall the operating point",
+              ".option klu rshunt=1e12",
               ".save v(VDD) " + " ".join(f"v({node})" for node in READ_WAVES), "", "* figures"]
     lines += ["* In batch mode ngspice runs the control section first and the netlist's analyses after it,",
               "* so the transient is started here and the netlist holds none. The kick windows hang on",
