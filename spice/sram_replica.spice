@@ -1,22 +1,25 @@
 * sram_replica: replica bitline, its word line and the detector that times SAE
 .subckt sram_replica RWLR_EN RBLR DONE VDD VSS
-* A dummy row of 16 read stacks, all reading a 1 into RBLR, which carries four columns'
-* share of a read bitline (m = 4). RBLR therefore falls k = 4 times as fast as RBL under
+* A dummy row of 20 read stacks, all reading a 1 into RBLR, which carries four columns'
+* share of a read bitline (m = 4). RBLR therefore falls k = 5 times as fast as RBL under
 * one cell, and DONE rises when it crosses the detector's trip. The four tiles of
 * sram_ref_load per 16 rows sit outside, beside the replica, as REF's tiles do.
 
-* Word line through a copy of the row driver. Its own foot carries the 16 stacks, so the
-* replica VGND rises as a real row's does when all 16 cells read a 1, and RWLR carries
-* a real row's full load: 16 RA gates, the foot, the kick inverter and the wire.
+* Word line through a copy of the row driver. Its own foot and a quarter more carry the
+* 20 stacks at a row foot's current density, so the replica VGND rises as a real row's does
+* when all 16 cells read a 1, and RWLR carries at least a real row's load: 20 RA gates, the
+* feet, the kick inverter and the wire.
 XDRV VDD VSS RWLR_EN WWLR RWLR VGNDR VDD VSS sram_row_driver
+XFOOT VGNDR RWLR VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
 
 * Precharge gate of its own, off while RWLR_EN is high. PRE_B stays high all through
 * calibration, and RBLR must still be restored in every low phase.
 XPREB PRER_B RWLR_EN VDD VSS sg13g2_buf_1
 
-* 16 active stacks, copies of the cell's read stack with RD gated by VDD, one a cell pitch
-* along RWLR and VGNDR. The row wires carry the array's estimates (5.5 and 0.88 ohm,
-* 2 and 2.5 fF a pitch), so the last stack sits as far out as the far cell.
+* 20 active stacks, copies of the cell's read stack with RD gated by VDD, one a cell pitch
+* along RWLR and VGNDR and four more at every fourth pitch. The row wires carry the
+* array's estimates (5.5 and 0.88 ohm, 2 and 2.5 fF a pitch), so the last stack sits as
+* far out as the far cell. k = 5 fires SAE 29 ps sooner than k = 4 at slow_cold.
 XRA0 RBLR RWLR0 MID0 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XRD0 MID0 VDD VGNDR0 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
 XRA1 RBLR RWLR1 MID1 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
@@ -49,6 +52,14 @@ XRA14 RBLR RWLR14 MID14 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XRD14 MID14 VDD VGNDR14 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
 XRA15 RBLR RWLR15 MID15 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XRD15 MID15 VDD VGNDR15 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
+XRA16 RBLR RWLR3 MID16 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XRD16 MID16 VDD VGNDR3 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
+XRA17 RBLR RWLR7 MID17 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XRD17 MID17 VDD VGNDR7 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
+XRA18 RBLR RWLR11 MID18 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XRD18 MID18 VDD VGNDR11 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
+XRA19 RBLR RWLR15 MID19 VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XRD19 MID19 VDD VGNDR15 VSS sg13_lv_nmos w=0.4u l=0.5u ng=1
 RRWL0 RWLR RWLR0 5.5
 RVGND0 VGNDR VGNDR0 0.88
 CRWL0 RWLR0 VSS 2f
@@ -157,8 +168,9 @@ XTAIL3 TAILR3 VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 * RBL's wiring in the extracted column, 5.9 fF a share
 CWIRE RBLR VSS 23.6f
 
-* Detector, 1.04 um2 of gate, 27 times an inverter of minimum devices, so that its trip
-* spreads about 4 mV sigma. The PMOS is three times the NMOS for a trip near mid-rail.
-XDETP DONE RBLR VDD VDD sg13_lv_pmos w=3u l=0.26u ng=2
+* Detector, 1.43 um2 of gate, 37 times an inverter of minimum devices, so that its trip
+* spreads under 3 mV sigma. The PMOS at 4.5 times the NMOS raises the trip and fires DONE
+* 9 ps sooner at slow_cold than at 3 times. A wider PMOS loads RBLR and gains nothing.
+XDETP DONE RBLR VDD VDD sg13_lv_pmos w=4.5u l=0.26u ng=3
 XDETN DONE RBLR VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
 .ends sram_replica
