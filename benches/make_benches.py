@@ -16,7 +16,7 @@ RAMP = 5e-9
 RELEASE = 12e-9
 # RD widths of the weak-cell stand-ins, from replica_spread over 24 seeds at slow_cold and
 # slow_hot (see the datasheet's replica timing budget)
-WEAK_READ = {"cell_rd_um": 0.25, "replica_rd_um": 0.19, "trip_rd_um": 0.15, "trip_rd_length_um": 1.5}
+WEAK_READ = {"cell_rd_um": 0.25, "replica_rd_um": 0.19, "trip_rd_um": 0.19, "trip_rd_length_um": 1.5}
 HIERARCHY = ["sram16x16.spice", "sram16x16_core.spice", "sram_array.spice", "sram_decoder.spice", "sram_calibration_cosim.spice"]
 
 
