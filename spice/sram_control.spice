@@ -45,8 +45,9 @@ XWPHB WPH WPH_I VDD VSS sg13g2_buf_8
 
 * Replica word line in read and calibration cycles, never in writes. A buf_2 alone let RWLR
 * lead the far cell's RWL by up to 7.1 ps at fast_hot, and a buf_1 trailed it by 124 ps at
-* slow_cold. The poly resistor into RWLR_EN's wire adds a delay that barely follows the
-* corner, about 10 ps, so RWLR trails everywhere at little cost to the access.
+* slow_cold. The poly resistor into RWLR_EN's wire adds 9.5 ps at fast_hot and 15 ps at
+* slow_cold, where a gate load of the same delay at fast_hot added 24 ps, so RWLR trails
+* at every corner at little cost to the access.
 XRWLR RWLR_I CKW MODE VDD VSS sg13g2_and2_1
 XRWLRB RWLR_D RWLR_I VDD VSS sg13g2_buf_2
 XRWLRR RWLR_D RWLR_EN VSS rppd w=0.5e-6 l=0.6e-6

@@ -169,8 +169,8 @@ XTAIL3 TAILR3 VSS VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 CWIRE RBLR VSS 23.6f
 
 * Detector, 1.43 um2 of gate, 37 times an inverter of minimum devices, so that its trip
-* spreads under 3 mV sigma. The PMOS at 4.5 times the NMOS raises the trip and fires DONE
-* 9 ps sooner at slow_cold than at 3 times. A wider PMOS loads RBLR and gains nothing.
+* spreads under 3 mV sigma. The PMOS at 4.5 times the NMOS raises the trip and fires SAE
+* about 8 ps sooner at slow_cold than at 3 times. A wider PMOS loads RBLR and gains nothing.
 XDETP DONE RBLR VDD VDD sg13_lv_pmos w=4.5u l=0.26u ng=3
 XDETN DONE RBLR VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
 .ends sram_replica
