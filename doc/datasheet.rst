@@ -221,9 +221,9 @@ Only sram_column_sense is drawn, so the macro has no area, no LEF and no Liberty
 Replica timing budget
 ---------------------
 
-SAE is timed by a replica bitline. sram_replica holds a dummy row of 16 read stacks that all read a 1 into RBLR, through a copy of the row driver whose own foot carries them, so the replica's VGND rises as that of a row of 16 ones does and RWLR carries a real row's load. RBLR carries four columns' share of a read bitline (m = 4): four copies of RBL's part of the column and four sram_ref_load tiles per 16 rows beside the replica. RBLR therefore falls k = 4 times as fast as RBL under one cell. A detector of 1.04 um2 turns the fall into DONE, and SAE is CK and MODE and DONE through the SAE buffer. RWLR fires in read and calibration cycles, and RBLR has a precharge gate of its own, so it is restored in every low phase also while PRE_B stays high through calibration.
+SAE is timed by a replica bitline. sram_replica holds a dummy row of 20 read stacks that all read a 1 into RBLR, through a copy of the row driver whose foot, with a quarter more beside it, carries them at a row foot's current density, so the replica's VGND rises as that of a row of 16 ones does and RWLR carries at least a real row's load. RBLR carries four columns' share of a read bitline (m = 4): four copies of RBL's part of the column and four sram_ref_load tiles per 16 rows beside the replica. RBLR therefore falls k = 5 times as fast as RBL under one cell. A detector of 1.43 um2 turns the fall into DONE, and SAE is CK and MODE and DONE through the SAE buffer. RWLR fires in read and calibration cycles, and RBLR has a precharge gate of its own, so it is restored in every low phase also while PRE_B stays high through calibration.
 
-When DONE rises a real RBL has fallen (VDD - Vtrip)/k, about 150 mV at 1.08 V, and it keeps falling while DONE passes the gate and the SAE buffer. Both parts follow the cell's current, so a weak cell loses margin in proportion. The budget takes each term as a bench stand-in and measures the read of a 1 with all of them at once.
+When DONE rises a real RBL has fallen (VDD - Vtrip)/k, about 120 mV at 1.08 V, and it keeps falling while DONE passes the gate and the SAE buffer. Both parts follow the cell's current, so a weak cell loses margin in proportion. The budget takes each term as a bench stand-in and measures the read of a 1 with all of them at once.
 
 The spreads come from replica_spread over the 24 seeds that cell_margin uses (signoff sim run while working):
 
@@ -238,19 +238,19 @@ The spreads come from replica_spread over the 24 seeds that cell_margin uses (si
 +-------------------------------------------+---------------+---------------+
 | stand-in: RD of 0.25u, of nominal         | 0.764         | 0.746         |
 +-------------------------------------------+---------------+---------------+
-| replica current, mean                     | 412 uA        | 333 uA        |
+| replica current, mean                     | 511 uA        | 414 uA        |
 +-------------------------------------------+---------------+---------------+
-| replica current, sigma                    | 1.48%         | 1.16%         |
+| replica current, sigma                    | 1.06%         | 0.82%         |
 +-------------------------------------------+---------------+---------------+
-| stand-in: one more stack of RD 0.19u      | 4.45%         | 4.25%         |
+| stand-in: one more stack of RD 0.19u      | 3.57%         | 3.41%         |
 +-------------------------------------------+---------------+---------------+
-| detector trip, mean                       | 469 mV        | 477 mV        |
+| detector trip, mean                       | 485 mV        | 502 mV        |
 +-------------------------------------------+---------------+---------------+
-| detector trip, sigma                      | 2.7 mV        | 2.8 mV        |
+| detector trip, sigma                      | 2.5 mV        | 2.9 mV        |
 +-------------------------------------------+---------------+---------------+
-| 3 sigma of trip over RBLR's swing         | 1.34%         | 1.42%         |
+| 3 sigma of trip over RBLR's swing         | 1.24%         | 1.53%         |
 +-------------------------------------------+---------------+---------------+
-| stand-in: a stack of RD 0.15u by 1.5u     | 1.90%         | 1.61%         |
+| stand-in: a stack of RD 0.19u by 1.5u     | 1.87%         | 1.57%         |
 +-------------------------------------------+---------------+---------------+
 
 Each stand-in is at least its term at both corners, from replica_spread without mismatch. A trip 3 sigma high fires DONE when RBLR has fallen that much less, which at the replica's near-constant current is the same as a current higher by the shift over RBLR's swing to the trip, so the trip's stand-in is a current too. The trimmed residual of 6 mV, three times the 1 mV rms noise budget and 5 mV for the StrongARM to resolve give the 14 mV that the read must keep. The SAE kick and the leakage of the other cells are in the simulation. The read of a 1, REF less RBL, least from SAE until the StrongARM has resolved, at the far cell of the row wires (read_path and weak_read_16, signoff sim run while working):
@@ -258,39 +258,43 @@ Each stand-in is at least its term at both corners, from replica_spread without 
 +----------------------------------------+---------------+---------------+
 | Read of a 1                            | slow_cold     | slow_hot      |
 +========================================+===============+===============+
-| nominal cell and replica, 16 rows      | 332.6 mV      | 272.2 mV      |
+| nominal cell and replica, 16 rows      | 315.8 mV      | 247.5 mV      |
 +----------------------------------------+---------------+---------------+
-| all stand-ins, 16 rows                 | 220.4 mV      | 164.2 mV      |
+| all stand-ins, 16 rows                 | 207.2 mV      | 149.0 mV      |
 +----------------------------------------+---------------+---------------+
-| loss to the stand-ins                  | 112.2 mV      | 108.0 mV      |
+| loss to the stand-ins                  | 108.6 mV      | 98.5 mV       |
 +----------------------------------------+---------------+---------------+
-| all stand-ins, 64 rows                 | 82.0 mV       | 51.4 mV       |
+| all stand-ins, 64 rows                 | 63.5 mV       | 32.6 mV       |
 +----------------------------------------+---------------+---------------+
 | required                               | 14 mV         | 14 mV         |
 +----------------------------------------+---------------+---------------+
 
-The design minimum of read_margin_sae_one, taken without mismatch, is therefore 14 mV plus the larger loss, rounded up to 130 mV. read_margin_sae_zero keeps 14 mV, since a fast replica fires SAE earlier and the read of a 0 only gains from that.
+The design minimum of read_margin_sae_one, taken without mismatch, is therefore 14 mV plus the larger loss, 123 mV, rounded up to 130 mV. read_margin_sae_zero keeps 14 mV, since a fast replica fires SAE earlier and the read of a 0 only gains from that.
 
-We chose k = 4 because most of the real RBL's fall by SAE comes after DONE, while the detector, the gate and the SAE buffer switch (about 0.37 ns at slow_cold), and that part follows the cell current as the replica's part does. k = 2 would have added about 0.2 ns to the access at slow_cold. m = 4 makes the dummy row a full row of 16 stacks on a real foot and quarters the replica's spread.
+We chose k = 5 because most of the real RBL's fall by SAE comes after DONE, while the detector, the gate and the SAE buffer switch (about 0.36 ns at slow_cold), and that part follows the cell current as the replica's part does. Against k = 4 it fires SAE 29 ps sooner at slow_cold and costs 23 mV of the read of a 1, which the 64-row weak read can spare. m = 4 makes the dummy row at least a full row of stacks on a real foot, and its 20 stacks cut the replica's spread to a sixth of a cell's. The SAE gate stays an and3_1 into a buf_8: a nand3_1 into an inv_8 was 0.1 ns slower, and a buf_16 slower too, at slow_cold.
 
-Timing of the replica in read_path at the far cell, from the rising edge of CLK (signoff sim run while working):
+RWLR must never lead a real RWL, and each picosecond that it trails adds to the access. RPH drives 16 row drivers through a buf_4, while RWLR_EN drives one row driver and its wire, so no kit buffer matches RPH at every corner: a buf_2 led by up to 7.1 ps at fast_hot and a buf_1 trailed by 124 ps at slow_cold. A poly resistor between a buf_2 and RWLR_EN's wire adds a delay that hardly follows the devices' corner, and RWLR trails at every corner.
 
-+-----------------------------------+-----------+-----------+
-| Figure                            | slow_cold | slow_hot  |
-+===================================+===========+===========+
-| CLK to RWLR at the far stack      | 1.350 ns  | 1.444 ns  |
-+-----------------------------------+-----------+-----------+
-| RWLR after RWL at the far cell    | 4.8 ps    | 4.4 ps    |
-+-----------------------------------+-----------+-----------+
-| CLK to DONE, read                 | 1.712 ns  | 1.847 ns  |
-+-----------------------------------+-----------+-----------+
-| CLK to SAE, read                  | 2.076 ns  | 2.215 ns  |
-+-----------------------------------+-----------+-----------+
-| CLK to SAE, calibration           | 2.059 ns  | 2.192 ns  |
-+-----------------------------------+-----------+-----------+
-| RBLR's fall, 90% to 60% of VDD    | 3.07 V/ns | 2.54 V/ns |
-+-----------------------------------+-----------+-----------+
-| read of a 0, least margin         | 76.2 mV   | 90.3 mV   |
-+-----------------------------------+-----------+-----------+
+Timing of the replica in read_path at the far cell, from the rising edge of CLK, and the least margins of both reads (signoff sim run while working):
 
-critical_read gives a read access of 2.900 ns at slow_cold (signoff sim run while working), against 3.32 ns with the delay chain.
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| Figure                           | typical     | slow_cold   | fast_hot    | sf_cold     | fs_hot      | slow_hot    |
++==================================+=============+=============+=============+=============+=============+=============+
+| CLK to RWLR at the far stack     | 0.935 ns    | 1.370 ns    | 0.737 ns    | 1.122 ns    | 1.212 ns    | 1.461 ns    |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| RWLR after RWL at the far cell   | 12.6 ps     | 24.3 ps     | 5.2 ps      | 12.7 ps     | 15.2 ps     | 20.6 ps     |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| CLK to DONE, read                | 1.149 ns    | 1.693 ns    | 0.907 ns    | 1.387 ns    | 1.493 ns    | 1.816 ns    |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| CLK to SAE, read                 | 1.378 ns    | 2.055 ns    | 1.078 ns    | 1.680 ns    | 1.790 ns    | 2.179 ns    |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| CLK to SAE, calibration          | 1.363 ns    | 2.030 ns    | 1.063 ns    | 1.659 ns    | 1.769 ns    | 2.154 ns    |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| RBLR's fall, 90% to 60% of VDD   | 5.64 V/ns   | 3.64 V/ns   | 7.09 V/ns   | 4.15 V/ns   | 3.92 V/ns   | 3.01 V/ns   |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| read of a 1, least margin        | 327.0 mV    | 315.8 mV    | 316.8 mV    | 275.5 mV    | 284.7 mV    | 247.5 mV    |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| read of a 0, least margin        | 88.5 mV     | 75.8 mV     | 97.8 mV     | 79.7 mV     | 94.6 mV     | 90.6 mV     |
++----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
+
+critical_read gives a read access of 2.876 ns at slow_cold and 2.993 ns at slow_hot (signoff sim's decks, run while working), against 3.32 ns at slow_cold with the delay chain.
