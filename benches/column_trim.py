@@ -13,14 +13,13 @@ PERIOD = 10.0
 HALF = PERIOD / 2
 EDGE = 0.1
 FIRST_EDGE = 3.0
-# Clock edge to SAE in a calibration cycle, by corner, in ns. SAE comes from the
-# replica bitline, so each value is the delay that the macro bench prints in its
-# calibration cycles, run at that corner without mismatch (signoff sim
-# signoff/sram16x16.toml macro --corner CORNER --samples 0). Until that run is
-# made with the replica, every corner holds the delay chain's 1.4 ns.
+# Clock edge to SAE in a calibration cycle, by corner, in ns, as read_path prints it
+# (sae_delay_cal_ns, signoff sim runs without mismatch while we worked). read_path's
+# SAE comes about 0.17 ns before the whole macro's at typical (1.363 against 1.531 ns),
+# which leaves the column less time to settle, so these are the harder case. The
+# crossings have no entry until read_path runs there, and column_trim fails at them.
 SAE_DELAY_NS = {
-    "typical": 1.4, "slow_cold": 1.4, "fast_hot": 1.4, "sf_cold": 1.4, "fs_hot": 1.4, "slow_hot": 1.4,
-    "fast_cold_low": 1.4, "fast_hot_low": 1.4, "slow_cold_fast_passives": 1.4, "fast_hot_slow_passives": 1.4,
+    "typical": 1.363, "slow_cold": 2.030, "fast_hot": 1.063, "sf_cold": 1.659, "fs_hot": 1.769, "slow_hot": 2.154,
 }
 STEP_DELAY = 0.3
 # In the read state the step waits for the precharge's and SMP's turn-off to settle,

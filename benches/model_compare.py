@@ -200,9 +200,9 @@ def block_deck(path, header, netlist, buffers, parameters=None):
 
 
 CONTROL_NAMES = ["t_rwl_ns", "t_sae_ns", "t_pre_ns", "t_smp_ns", "t_rph_ns", "t_rwlr_ns", "t_done_ns", "rblr_done_v"]
-# sram_replica: m column shares of RBL's load and m times k read stacks
+# sram_replica: m column shares of RBL's load and m times k read stacks (m = 4, k = 5)
 REPLICA_BITLINES = 4
-REPLICA_STACKS = 16
+REPLICA_STACKS = 20
 COLUMN_NAMES = ["half", "rbl_pulse_start", "rbl_pulse_end", "rbl_leak_start", "rbl_leak_end",
                 "vref_zero", "sae_zero", "rbl_zero", "ref_zero", "rbl_zero_early", "ref_zero_early",
                 "rbl_zero_kicked", "ref_zero_kicked", "set_zero", "q_zero", "q_zero_high", "q_zero_low",

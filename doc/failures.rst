@@ -217,3 +217,8 @@ Operating point lost to the row wires' segments
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Once the array carried each row wire as 16 segments of 5.5 or 0.88 ohm, the transient's operating point of the whole-array decks failed. critical_read at slow_cold went through dynamic and true gmin stepping and source stepping, all failed, and ngspice fell back to a transient operating point, 14 minutes into the run. model_compare's preset read stopped on a time step too small after 9 CPU minutes. A plain .op of the same deck converged at once, and so did the transient with the old lumped array, so the cells' .ic on a chain of floating low-ohm segments was the trouble. A shunt of 1 TOhm from every node to ground (`.option rshunt=1e12`) lets both find their operating point at once. It draws 1.3 pA at 1.32 V from a node, against 6.6 nA of leakage on an RBL at fast_hot.
+
+Replica word line ahead of the real one
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+RWLR must never rise before the far cell's RWL, or the replica starts its fall early and SAE fires before a real RBL has moved as far. With RWLR_EN through a buf_2, read_path at the far cell found RWLR 7.1 ps ahead at fast_hot, 5.9 ps at sf_cold and 2.4 ps at typical. A buf_1 put it 34 to 124 ps behind, which cost about 0.12 ns of access at slow_cold (3.023 ns against the 2.9 ns target). A gate load on the buf_2 or a buf_4 with a copy of RPH's fan-out added a delay that followed the corner, 3 to 10 ps at fast_hot against 29 to 30 ps at slow_cold. A poly resistor after the buf_2 adds the flattest delay, 9.5 ps at fast_hot and 15 ps at slow_cold, and RWLR now trails by 5.2 to 24.3 ps over the six corners. We then made the replica k = 5, which brings SAE 29 ps sooner at slow_cold for 23 mV less margin in the read of a 1, and critical_read gives 2.876 ns at slow_cold and 2.993 ns at slow_hot. Figures from read_path and critical_read runs of `signoff sim` and of their generated decks while we worked.

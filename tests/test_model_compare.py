@@ -86,12 +86,13 @@ def test_control_known_answer():
 
 def test_control_regression_at_slow_cold():
     control, gap = model_compare.control_parameters(case("control_slow_cold.txt"))
-    assert control["t_rwl_ns"] == pytest.approx(1.3458, abs=1e-4)
-    assert control["detector_delay_ns"] == pytest.approx(2.2437 - 1.8665, abs=1e-4)
-    assert gap == pytest.approx(2.2437 - 1.1215, abs=1e-4)
+    assert control["t_rwl_ns"] == pytest.approx(1.3457, abs=1e-4)
+    assert control["detector_delay_ns"] == pytest.approx(2.0962 - 1.7232, abs=1e-4)
+    assert gap == pytest.approx(2.0962 - 1.1216, abs=1e-4)
     figures = model_compare.replica_parameters(control, {"bitline_cap_ff": 30.31, "cell_current_ua": 21.54}, 1.08)
-    assert figures["replica_trip_mv"] == pytest.approx(833.2, abs=0.1)
-    assert figures["replica_current_ratio"] == pytest.approx(0.766, abs=0.001)
+    assert figures["replica_trip_mv"] == pytest.approx(830.3, abs=0.1)
+    # 4 x 30.31 fF through 830.3 mV in 0.3409 ns under 20 stacks of 21.54 uA
+    assert figures["replica_current_ratio"] == pytest.approx(0.6855, abs=0.001)
 
 
 def test_replica_known_answer():
