@@ -395,6 +395,14 @@ def replica_lines(tiles):
             "CWRWLR_EN RWLR_EN 0 32f"]
 
 
+def extreme(name, parts, beyond):
+    """Control lines that let name be the part beyond all others, '>' for the largest and '<' for the least."""
+    lines = [f"let {name} = {parts[0]}"]
+    for part in parts[1:]:
+        lines += [f"if {part} {beyond} {name}", f"let {name} = {part}", "end"]
+    return lines
+
+
 def sae_delay_measures(read_edges, calibration_edge):
     """CLK to SAE in each read cycle, the later of them, and in one calibration cycle."""
     lines = []
@@ -402,9 +410,7 @@ def sae_delay_measures(read_edges, calibration_edge):
         lines += [f"meas tran clk_read{index} when v(CLK)=$&half rise=1 from={ns(edge - 1e-9)} to={ns(edge + 1e-9)}",
                   f"meas tran sae_read{index} when v(SAE)=$&half rise=1 from=$&clk_read{index} to={ns(edge + PERIOD / 2)}",
                   f"let sae_delay_read{index}_ns = (sae_read{index} - clk_read{index}) * 1e9"]
-    lines.append("let sae_delay_read_ns = sae_delay_read0_ns")
-    for index in range(1, len(read_edges)):
-        lines += [f"if sae_delay_read{index}_ns > sae_delay_read_ns", f"let sae_delay_read_ns = sae_delay_read{index}_ns", "end"]
+    lines += extreme("sae_delay_read_ns", [f"sae_delay_read{index}_ns" for index in range(len(read_edges))], ">")
     lines += [f"meas tran clk_cal when v(CLK)=$&half rise=1 from={ns(calibration_edge - 1e-9)} to={ns(calibration_edge + 1e-9)}",
               f"meas tran sae_cal when v(SAE)=$&half rise=1 from=$&clk_cal to={ns(calibration_edge + PERIOD / 2)}",
               "let sae_delay_cal_ns = (sae_cal - clk_cal) * 1e9"]
@@ -436,9 +442,7 @@ def lag_measures(pairs):
         lines += [f"meas tran rwl_read{index} when v({rwl})=$&half rise=1 from={ns(edge)} to={ns(edge + PERIOD / 2)}",
                   f"meas tran rwlr_read{index} when v(xrep.rwlr15)=$&half rise=1 from={ns(edge)} to={ns(edge + PERIOD / 2)}",
                   f"let rwlr_lag{index}_ps = (rwlr_read{index} - rwl_read{index}) * 1e12"]
-    lines.append("let rwlr_lag_ps = rwlr_lag0_ps")
-    for index in range(1, len(pairs)):
-        lines += [f"if rwlr_lag{index}_ps < rwlr_lag_ps", f"let rwlr_lag_ps = rwlr_lag{index}_ps", "end"]
+    lines += extreme("rwlr_lag_ps", [f"rwlr_lag{index}_ps" for index in range(len(pairs))], "<")
     return lines
 
 

@@ -13,6 +13,20 @@ class MeasurementError(Exception):
     pass
 
 
+def monotonic(trial):
+    """trial(level) that fails once the input stops rising with the bench level."""
+    tried = {}
+
+    def run(level):
+        decision, vin = trial(level)
+        tried[level] = vin
+        inputs = [tried[key] for key in sorted(tried)]
+        if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+            raise MeasurementError("the input does not rise with the bench level")
+        return decision, vin
+    return run
+
+
 def measures(lines):
     """The 'name = number' lines of ngspice output, by lower-case name.
 
@@ -69,15 +83,7 @@ def bisect(trial, low, high, steps, resolution=None):
         raise MeasurementError("bisection needs low below high and at least one step")
     if resolution is not None and not resolution > 0:
         raise MeasurementError("a resolution must be positive")
-    tried = {}
-
-    def run(level):
-        decision, vin = trial(level)
-        tried[level] = vin
-        inputs = [tried[key] for key in sorted(tried)]
-        if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
-            raise MeasurementError("the input does not rise with the bench level")
-        return decision, vin
+    run = monotonic(trial)
 
     below, above = low, high
     below_vin = above_vin = None
@@ -124,15 +130,7 @@ def walk(trial, start, step, limit, resolution):
         raise MeasurementError("a walk needs a positive step and at least one of them")
     if not resolution > 0:
         raise MeasurementError("a resolution must be positive")
-    tried = {}
-
-    def run(level):
-        decision, vin = trial(level)
-        tried[level] = vin
-        inputs = [tried[key] for key in sorted(tried)]
-        if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
-            raise MeasurementError("the input does not rise with the bench level")
-        return decision, vin
+    run = monotonic(trial)
 
     first, vin = run(start)
     direction = -1 if first else 1
