@@ -342,17 +342,19 @@ def critical_read():
     return "\n".join(lines) + "\n"
 
 
-def margin_measures(first_edge, second_edge, end):
+def margin_measures(first_edge, second_edge, end, reads=("one", "zero")):
     """Smallest REF - RBL in the read of a 1 and RBL - REF in the read of a 0, over each decision window.
 
     A window opens where SAE crosses half the supply and closes where the StrongARM outputs
     have split by half the supply. The SAE kick moves RBL and REF apart inside it, so the
-    value at the edge alone overstates the margin.
+    value at the edge alone overstates the margin. reads names the reads to measure.
     """
     lines = ["let half = v(VDD)[length(v(VDD)) - 1] / 2",
              "let one_wave = v(REF) - v(RBL)", "let zero_wave = v(RBL) - v(REF)",
              "let split_wave = abs(v(xcs.out_rbl) - v(xcs.out_ref))"]
     for read, start, stop in (("one", first_edge, second_edge), ("zero", second_edge, end)):
+        if read not in reads:
+            continue
         lines += [f"meas tran sae_{read} when v(SAE)=$&half rise=1 from={ns(start)} to={ns(stop)}",
                   f"meas tran split_{read} when split_wave=$&half rise=1 from=$&sae_{read} to={ns(stop)}",
                   f"meas tran low_{read} min {read}_wave from=$&sae_{read} to=$&split_{read}",
@@ -360,7 +362,8 @@ def margin_measures(first_edge, second_edge, end):
                   f"let sae_margin_{read}_mv = low_{read} * 1000",
                   f"let sae_edge_{read}_mv = edge_{read} * 1000",
                   f"let decision_{read}_ps = (split_{read} - sae_{read}) * 1e12"]
-    lines.append("print sae_margin_one_mv sae_margin_zero_mv sae_edge_one_mv sae_edge_zero_mv decision_one_ps decision_zero_ps")
+    lines.append("print " + " ".join(f"{figure}_{read}_{unit}" for read in reads
+                                     for figure, unit in (("sae_margin", "mv"), ("sae_edge", "mv"), ("decision", "ps"))))
     return lines
 
 
@@ -460,7 +463,8 @@ def read_path(height=WORDS, weak=False):
     The column under test sits at the far end of the row wires.
     """
     first_edge, second_edge, calibration_edge = 5e-9, 15e-9, 25e-9
-    end = calibration_edge + 3e-9
+    # The weak-cell decks judge the read of a 1 alone and stop after it.
+    end = second_edge if weak else calibration_edge + 3e-9
     others = BITS - 1
     far = BITS - 1
     stimulus = Stimulus(["CE", "WE", "CAL_EN", *(f"A{bit}" for bit in range(4))])
@@ -532,12 +536,19 @@ def read_path(height=WORDS, weak=False):
     lines += ["", "* KLU, since the sparse solver spends half the run factoring", ".option klu",
               f".save v(VDD) v(CLK) v(SAE) v(RBL) v(REF) v(Q) v(xcs.out_rbl) v(xcs.out_ref) v(RWL15) v(RWL14) v(VGND15) "
               f"v({tap('RWL', 15, far)}) v({tap('RWL', 14, far)}) v(xrep.rwlr15) v(RBLR) v(DONE) v(RWLR_EN)",
-              "", "* figures", ".control", f"tran 50p {ns(end)}", *margin_measures(first_edge, second_edge, calibration_edge),
-              *sae_delay_measures([first_edge, second_edge], calibration_edge),
-              *lag_measures([(first_edge, tap('RWL', 15, far)), (second_edge, tap('RWL', 14, far))]),
-              *replica_measures([("read0", first_edge), ("cal", calibration_edge)]),
-              "print sae_delay_read_ns sae_delay_cal_ns rwlr_lag_ps rwlr_delay_read0_ns done_delay_read0_ns rblr_fall_read0_mv_per_ns",
-              "print rwlr_delay_cal_ns done_delay_cal_ns rblr_fall_cal_mv_per_ns", ".endc", ".end"]
+              "", "* figures", ".control", f"tran 50p {ns(end)}"]
+    if weak:
+        lines += [*margin_measures(first_edge, second_edge, calibration_edge, reads=("one",)),
+                  f"meas tran clk_read0 when v(CLK)=$&half rise=1 from={ns(first_edge - 1e-9)} to={ns(first_edge + 1e-9)}",
+                  *replica_measures([("read0", first_edge)]), "print rwlr_delay_read0_ns done_delay_read0_ns rblr_fall_read0_mv_per_ns"]
+    else:
+        lines += [*margin_measures(first_edge, second_edge, calibration_edge),
+                  *sae_delay_measures([first_edge, second_edge], calibration_edge),
+                  *lag_measures([(first_edge, tap('RWL', 15, far)), (second_edge, tap('RWL', 14, far))]),
+                  *replica_measures([("read0", first_edge), ("cal", calibration_edge)]),
+                  "print sae_delay_read_ns sae_delay_cal_ns rwlr_lag_ps rwlr_delay_read0_ns done_delay_read0_ns rblr_fall_read0_mv_per_ns",
+                  "print rwlr_delay_cal_ns done_delay_cal_ns rblr_fall_cal_mv_per_ns"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
