@@ -1,6 +1,8 @@
 Crossings
 =========
 
+The figures below were made with the SAE delay chain of the earlier design, before the replica timed SAE, and the crossings have not been run again since.
+
 The specification's corners pair slow devices with the cold end and fast devices with the hot end. Its ranges
 also allow the other pairings, and the passives of the kit move apart from the transistors. We run these crossings
 as corners of crossings/sram16x16_crossings.toml, which includes signoff/sram16x16.toml and adds the corners and a

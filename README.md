@@ -1,6 +1,6 @@
 # sram16x16
 
-sram16x16 is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv devices only. It runs from 1.08 to 1.32 V and from -40 to 105 C on a 100 MHz clock. Each cell is a 6T core with a decoupled read stack, so reading never disturbs the stored value and the read margin equals the hold margin. The read stacks of a row sit on a shared virtual ground (VGND), which only that row's RWL-gated foot pulls low. A read is single-ended: the cell discharges its read bitline (RBL), and a StrongARM latch compares RBL with a per-column reference node (REF) sampled from the pin VREF. Every amplifier trims its own offset at power-up with a 5-bit capacitive DAC, under a small SystemVerilog controller that runs in ngspice through d_cosim.
+sram16x16 is a 16-word by 16-bit SRAM hard macro on IHP SG13G2, built from sg13_lv devices only. It runs from 1.08 to 1.32 V and from -40 to 105 C on a 100 MHz clock. Each cell is a 6T core with a decoupled read stack, so reading never disturbs the stored value and the read margin equals the hold margin. The read stacks of a row sit on a shared virtual ground (VGND), which only that row's RWL-gated foot pulls low. A read is single-ended: the cell discharges its read bitline (RBL), and a StrongARM latch compares RBL with a per-column reference node (REF) sampled from the pin VREF. Every amplifier trims its own offset at power-up with a 5-bit capacitive DAC, under a small SystemVerilog controller that runs in ngspice through d_cosim. SAE is timed by a replica bitline, which a dummy row of read stacks discharges at five times a cell's current into four bitlines' load, so the time to SAE follows the cell's current over corners.
 
 One word is one row, so there is no column multiplexer and no cell is ever half-selected.
 
@@ -106,7 +106,7 @@ A floating VGND that stands high when its row is read must first be pulled down 
 
 The left plot holds the hold butterflies of the 24 seeds at typical and 1.08 V, and the right one the offset of each of the 12 seeds at zero trim and after the start-up search, at every corner. `make plots` draws them, the read at slow_cold in the datasheet and the datasheet's tables with doc/make_plots.py and doc/make_datasheet_tables.py from the folder of a whole signoff run, here the CI run named above.
 
-Crossings of the specification's ranges (slow and hot, fast at 1.08 V, passives against transistors) run outside CI with `make crossings`, and doc/crossings.rst gives their figures. On the extracted column the read access at slow_hot first came to 4.06 ns. A shorter last cell in the SAE delay chain brought it to 3.71 ns, and slow_hot is now a corner of signoff/sram16x16.toml for its own row read_access_slow_hot.
+Crossings of the specification's ranges (slow and hot, fast at 1.08 V, passives against transistors) run outside CI with `make crossings`, and doc/crossings.rst gives their figures. With the SAE delay chain of the earlier design, the read access at slow_hot first came to 4.06 ns on the extracted column, and slow_hot became a corner of signoff/sram16x16.toml for its own row read_access_slow_hot. Those figures predate the replica, and the crossings have not been run again with it. column_trim has no SAE delay for the four crossings that are not corners of signoff/sram16x16.toml, so it fails there until read_path has run at them.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their best figure and reason. CI prints that list.
 
@@ -165,7 +165,7 @@ Each ngspice run takes one thread. The macro, low_hold and low_read times below 
 | logic_flow | 89 seconds, on two threads | 1 |
 | logic_bench, logic_reset | about 2 seconds | 2, and 1 more under the planted fault |
 
-The macro bench holds 56 cycles: 8 for power-up, reset and calibration, 32 for the alternating writes and reads, and 16 for the second read. That is the shortest pattern that keeps every check. The whole-array decks use the KLU solver, a reltol of 1e-3, the trapezoidal rule with a largest step of 200 ps, and a trtol and xtrtol of 8 (ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present). A trtol of 10 misread zeros at fast_hot. column_trim and trim_step leave out the controller's 75 output buffers of the other 15 columns, and trim_step leaves out the controller.
+The macro bench holds 57 cycles: 8 for power-up, reset and calibration, one read of a word preset by .ic, 32 for the alternating writes and reads, and 16 for the second read. The 512 bits of the function rows need 32 reads and every word needs its write, so the 48 access cycles are the floor, and power-up and calibration cost about what 7 access cycles do. The whole-array decks use the KLU solver, a reltol of 1e-3, the trapezoidal rule with a largest step of 200 ps, a trtol and xtrtol of 8 (ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present) and a shunt of 1 TOhm on every node, without which the row wires' floating segments stall the operating point. A trtol of 10 misread zeros at fast_hot. column_trim and trim_step leave out the controller's 75 output buffers of the other 15 columns, and trim_step leaves out the controller.
 
 The benches now simulate the column's extraction with each device's fingers merged (layout/merge_fingers.py, through `extracted` in signoff/sram16x16.toml). The 176 fingers become 83 devices, each with m set to its count of fingers, and all 409 of Magic's capacitors stay. The read margins at SAE agree closely. read_path at slow_cold gives 447.35 mV and 76.13 mV with the fingers and 443.48 mV and 74.72 mV merged, in 56.1 and 55.6 s of CPU time (`signoff sim signoff/sram16x16.toml read_path --corner slow_cold --samples 0`, run while working, the fingers through a copy of the configuration without `extracted`). signoff/column_sense.toml extracts the drawn column for itself, and its drc and lvs pass as before.
 
