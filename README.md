@@ -112,9 +112,9 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 ### Model
 
-rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro for chip simulations, with the macro's ports and VDD and VREF as reals. It runs the real start-up controller on decisions made from each column's offset, trim step and SRCH shift, and times a read from the RWL delay, RBL falling at the cell current over the bitline capacitance less the leakage, the SAE kicks on RBL and REF, the StrongARM's resolution time against its input and the output delay into the load on Q. A column whose code rails at 0 or 31 raises a bit of `railed` and prints a warning. doc/datasheet.rst tells how to use it.
+rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro for chip simulations, with the macro's ports and VDD and VREF as reals. It runs the real start-up controller on decisions made from each column's offset, trim step and SRCH shift, and times a read from the RWL delay, RBL falling at the cell current over the bitline capacitance less the leakage, SAE once the replica bitline has fallen to the detector's switching point at its stacks' current, the SAE kicks on RBL and REF, the StrongARM's resolution time against its input and the output delay into the load on Q. A column whose code rails at 0 or 31 raises a bit of `railed` and prints a warning. doc/datasheet.rst tells how to use it.
 
-model_compare fits its parameters at each corner from two short block decks (the control with the decoder and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 36 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
+model_compare fits its parameters at each corner from two short block decks (the control with the decoder, the replica and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 36 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
 
 Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit fb7a4f5 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model, with the slow_cold parameters of the CI run of commit fb7a4f5, then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
 
