@@ -15,8 +15,9 @@ EDGE = 0.1
 FIRST_EDGE = 3.0
 # Clock edge to SAE in a calibration cycle, by corner, in ns, as read_path prints it
 # (sae_delay_cal_ns, signoff sim runs without mismatch while we worked). read_path's
-# SAE comes about 0.17 ns before the whole macro's at typical (1.363 against 1.531 ns),
-# which leaves the column less time to settle, so these are the harder case. The
+# SAE comes 0.09 to 0.28 ns before the whole macro's (1.363 against 1.530 ns at typical,
+# 2.030 against 2.310 at slow_cold, 1.063 against 1.156 at fast_hot), which leaves the
+# column less time to settle, so these are the harder case. The
 # crossings have no entry until read_path runs there, and column_trim fails at them.
 SAE_DELAY_NS = {
     "typical": 1.363, "slow_cold": 2.030, "fast_hot": 1.063, "sf_cold": 1.659, "fs_hot": 1.769, "slow_hot": 2.154,

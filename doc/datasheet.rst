@@ -212,7 +212,6 @@ What is not done
 The sign-off list of open items (signoff/pending) holds these:
 
 * The 64-word version, built from the same column with a 6-bit decoder and four REF tiles a column, is not built. column_64 checks only its kick mismatch.
-* The whole-macro bench takes more CPU time in CI than the budget plans for a run, and three attempts at a shorter run failed.
 * The SAE kick in the state of a read of a 0 has a differential part of 39 to 58 mV on 16 rows and 22 to 31 mV on 64 rows, against the own kick rows' 3 mV. Three attempts at a common-mode kick failed (doc/failures.rst). The read margin rows count what it costs.
 * The kit's rule deck misses two wide lines side by side and passes an N+ area that touches a tie's region anywhere. layout/rule_check.py measures both rules on the drawn column instead.
 * signoff labels every figure of signoff/sram16x16.toml as schematic, also those of benches that simulate the extracted column. The view column above follows the benches instead.
