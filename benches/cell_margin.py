@@ -107,7 +107,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(wph) v(wwl) v(bl) v(xcell.q) v(xcell.qb)
-tran 10p 11.5n
+* A largest step of 100 ps outside the edges, where the write is quiet. It halves the
+* run, and the flip keeps the step short, so write_time moved by under 1 ps.
+tran 10p 11.5n 0 100p
 wrdata write_driver.txt v(wph) v(wwl) v(bl) v(xcell.q) v(xcell.qb)
 quit
 .endc

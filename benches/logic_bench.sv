@@ -116,7 +116,7 @@ module logic_bench;
     real start;
     @(posedge CLK);
     if (index % 2 == 1) begin
-      start = uniform(model.t_sae_ns, PERIOD / 2 - 0.1);
+      start = uniform(model.t_sae_ns(), PERIOD / 2 - 0.1);
       #(start);
       RST_N = 1'b0;
       new_offsets();
