@@ -47,10 +47,13 @@ unit: build
 	$(PYTHON) -m pytest -q tests
 
 # The CPU time that bash reports covers signoff and every simulator that it waits for.
+# Six runs at once rather than eight: with eight on eight cores each ngspice run took
+# about a quarter more CPU time than alone, and the wall time stays far from the limit.
+SIGNOFF_JOBS ?= 6
 signoff: build
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	  TIMEFORMAT="== signoff run $$config took %R s wall and %U s user and %S s system CPU"; \
-	  time $(SIGNOFF) run $$config; done
+	  time $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; done
 
 # Needs matplotlib and a finished signoff run in build/signoff/sram16x16, and the drawn column
 plots: layout

@@ -198,7 +198,9 @@ XR63 SEL_IDLE WPH RPH WWL63 RWL63 VGND63 VDD VSS sram_row_driver
 .save v(vdd) v(rbl) v(ref) v(sae) v(xs.int_rbl) v(xs.int_ref)
 
 .control
-tran 10p 16n
+* Steps of up to 100 ps where nothing switches, less than half the run; the kicks
+* moved by 0.1 mV at slow_cold.
+tran 10p 16n 0 100p
 
 meas tran vsup find v(vdd) at=5n
 let half = vsup / 2
