@@ -222,3 +222,8 @@ Replica word line ahead of the real one
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 RWLR must never rise before the far cell's RWL, or the replica starts its fall early and SAE fires before a real RBL has moved as far. With RWLR_EN through a buf_2, read_path at the far cell found RWLR 7.1 ps ahead at fast_hot, 5.9 ps at sf_cold and 2.4 ps at typical. A buf_1 put it 34 to 124 ps behind, which cost about 0.12 ns of access at slow_cold (3.023 ns against the 2.9 ns target). A gate load on the buf_2 or a buf_4 with a copy of RPH's fan-out added a delay that followed the corner, 3 to 10 ps at fast_hot against 29 to 30 ps at slow_cold. A poly resistor after the buf_2 adds the flattest delay, 9.5 ps at fast_hot and 15 ps at slow_cold, and RWLR now trails by 5.2 to 24.3 ps over the six corners. We then made the replica k = 5, which brings SAE 29 ps sooner at slow_cold for 23 mV less margin in the read of a 1, and critical_read gives 2.876 ns at slow_cold and 2.993 ns at slow_hot. Figures from read_path and critical_read runs of `signoff sim` and of their generated decks while we worked.
+
+A clean-clone CI run over its budget, with a stale name in the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone CI run with the replica (commit cf2bb3c) failed twice over. logic_bench did not compile, since it read the model's SAE time as a variable after the model had made it a function of the replica, and so the planted fault last_trial_early could catch nothing. The two signoff runs also took 190.5 CPU minutes against 180, with the three macro runs at 23 minutes each where one alone took 17.6. logic_bench now calls the function. cell_margin's write deck took steps of 10 ps through 11.5 ns, where the write is quiet most of the time; steps of up to 100 ps halve it and move write_time by under 1 ps. column_64 gained the same and its kicks moved by 0.1 mV. The same change in column_read moved its quick trim step estimate by 3%, and in model_compare's column deck the leakage fit by 10%, so those two keep their steps. CI now runs six signoff runs at once instead of eight, since eight runs at once on eight cores cost each run about a quarter more CPU time.
