@@ -97,9 +97,9 @@ On a read the decoder raises the read word line (RWL) of the addressed row. Ever
 Q is valid within read_access of the rising edge at slow_cold, and within read_access_slow_hot at slow devices, 1.08 V and 105 C. The figure is taken on the critical read bench: the far row and the far column with every other cell present, all 16 cells of the read row storing 1, so that the row's foot carries 16 read currents, and Q toggling both ways. It is the slower of a falling and a rising Q, where Q crosses half the supply into 20 fF.
 
 .. figure:: read_waves.png
-   :alt: CLK, RWL, SAE, RBL, REF and Q of column 15 in two reads at slow_cold
+   :alt: CLK, RWL, DONE, SAE, RBLR, RBL, REF and Q of column 15 in two reads at slow_cold
 
-   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop when SAE fires, from the kick of the input pair's channel charge. The kick is common mode only where RBL and REF stand at the same level. In the read of a 0 RBL stands higher and takes the larger kick, and the difference, which grows with RBL less REF, eats part of that read's margin. Drawn by doc/make_plots.py from the waveform file that critical_read wrote at slow_cold in the clean-clone CI run of commit fb7a4f5.
+   Two reads of column 15 at slow_cold. Row 14 holds a 0, so RBL15 stays above REF15 and Q15 falls. Row 15 holds a 1, so RBL15 discharges and Q15 rises. Both inputs drop when SAE fires, from the kick of the input pair's channel charge. The kick is common mode only where RBL and REF stand at the same level. In the read of a 0 RBL stands higher and takes the larger kick, and the difference, which grows with RBL less REF, eats part of that read's margin. RBLR falls as RWLR rises, DONE follows at the detector's trip, and SAE follows DONE. Drawn by doc/make_plots.py from the waveform file that critical_read wrote at slow_cold in the clean-clone CI run of commit 9a9f4fa.
 
 Write
 ~~~~~
@@ -144,7 +144,7 @@ The offset of a column is V(RBL) less V(REF) at the latch's trip point, just bef
 .. figure:: trim_offsets.png
    :alt: offset of each seed at zero trim and after the search, five corners
 
-   Offset of each of the 12 seeds at zero trim and after the start-up search, with the specification's limits of 6 mV, from column_trim in the clean-clone CI run of commit fb7a4f5.
+   Offset of each of the 12 seeds at zero trim and after the start-up search, with the specification's limits of 6 mV, from column_trim in the clean-clone CI run of commit 9a9f4fa.
 
 Margins
 ~~~~~~~
@@ -154,7 +154,7 @@ The cell's hold and read static noise margins are equal by construction, since t
 .. figure:: hold_butterfly.png
    :alt: hold butterflies of 24 seeds at typical and 1.08 V
 
-   Hold butterflies of the 24 seeds at typical and 1.08 V, from cell_margin in the clean-clone CI run of commit fb7a4f5.
+   Hold butterflies of the 24 seeds at typical and 1.08 V, from cell_margin in the clean-clone CI run of commit 9a9f4fa.
 
 Noise
 ~~~~~
@@ -202,9 +202,9 @@ The model follows the circuit's equations: the RWL delay, RBL falling at the cel
 
 model_access_error compares the model's read access with one read of the critical path on the transistors, started from a preset state of critical_read's netlist with the extracted column. The last table of the electrical figures gives both at each corner.
 
-In the CI run of commit fb7a4f5 at slow_cold, the preset read on the transistors with the extracted column gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, where critical_read, which runs three full cycles, gives 3.316 and 3.301 ns. The rising edge of the preset read is 3% slow, and we have not found why.
+In the CI run of commit 9a9f4fa at slow_cold, the preset read on the transistors with the extracted column gives 2.920 ns for a falling Q and 2.966 ns for a rising Q, where critical_read, which runs three full cycles, gives 2.872 and 2.850 ns. The preset read is about 3% slow, and we have not found why.
 
-The model also runs the records that are too long for the transistors, and these figures are the model's. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the clean-clone CI run of commit fb7a4f5, the residual after the search stays within 4.73 mV and no code rails. A column calibrated at 27 C and typical drifts by -2.63 to 2.03 mV at -40 and 105 C, and the worst residual there is -5.62 mV, at 105 C. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.13 mV at -40 C to 5.96 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 3.305 ns at slow_cold instead of 3.275 ns, and the read of a 0 stays the slower edge at 3.318 ns. doc/records/ holds the three records with the commands that made them.
+The model also runs the records that are too long for the transistors, and these figures are the model's. Over 1,000 macros of 16 columns at each corner, with the untrimmed spread, steps and noise of the clean-clone CI run of commit 9a9f4fa, the residual after the search stays within 4.89 mV and no code rails. A column calibrated at 27 C and typical drifts by -3.26 to 2.40 mV at -40 and 105 C, and at 105 C one column of the 16,000 ends at -6.28 mV. The drift assumes that the mismatch part of the offset is fixed in mV while the code's correction follows the step, which grows from 5.20 mV at -40 C to 6.03 mV at 105 C. A cell at -3 sigma, with about 0.73 of the nominal read current, reads its 1 in 2.910 ns at slow_cold instead of 2.882 ns, since the replica keeps SAE where it was, and the read of a 0 stays the slower edge at 2.928 ns. doc/records/ holds the three records with the commands that made them.
 
 What is not done
 ----------------

@@ -31,24 +31,24 @@ One word is one row, so there is no column multiplexer and no cell is ever half-
 
 ## Results
 
-Only sram_column_sense is drawn. Every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic with estimated wire loads. The view column says which netlist a figure comes from: extracted where the bench holds the drawn column, schematic where it does not. Unless a row says otherwise, a figure was made by `signoff run` in the CI run of commit fb7a4f5 on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
+Only sram_column_sense is drawn. Every bench that holds it simulates its extraction (capacitance only, each device's fingers merged), and the other blocks stay schematic with estimated wire loads. The view column says which netlist a figure comes from: extracted where the bench holds the drawn column, schematic where it does not. Unless a row says otherwise, a figure was made by `signoff run` in the CI run of commit 9a9f4fa on a clean clone. Mismatch rows take 12 seeds (column) or 24 seeds (cell) at every corner. The limits are the specification's, and the locked rows live in signoff/sram16x16.limits.toml. Rows marked own are the project's, and the margin is the distance from the figure to the nearer limit.
 
 | Row | Limit | Figure | Margin | Where | View |
 |---|---|---|---|---|---|
 | function_typical | 512 bits | 512 | met | typical | extracted |
 | function_corners | 512 bits | 512 at each corner | met | typical, slow_cold, fast_hot | extracted |
 | calibration_cycles | at most 40 | 7 at each corner | 33 cycles | typical, slow_cold, fast_hot | extracted |
-| supply_power | at most 1.0 mW | 0.448 mW | 0.552 mW | typical | extracted |
-| read_access | at most 4.0 ns | 3.32 ns | 0.68 ns | slow_cold | extracted |
-| model_access_error | at most 15% | worst 2.47% | 12.53% | slow_cold, every corner | model against extracted |
-| offset_after_trim | within 6 mV | worst 3.79 mV | 2.21 mV | fast_hot, sample 12 | extracted |
-| offset_untrimmed (reported) | none | mean 2.02 mV, sigma 6.61 mV | | typical | extracted |
-| trim_span | at least 40 mV | least 46.9 mV | 6.9 mV | slow_cold, sample 7 | extracted |
-| input_noise (reported, an estimate from .noise) | none | 272 uV rms | | typical | extracted |
+| supply_power | at most 1.0 mW | 0.468 mW | 0.532 mW | typical | extracted |
+| read_access | at most 4.0 ns | 2.87 ns | 1.13 ns | slow_cold | extracted |
+| model_access_error | at most 15% | worst 1.28% | 13.72% | slow_cold, every corner | model against extracted |
+| offset_after_trim | within 6 mV | worst -5.50 mV | 0.50 mV | fast_hot, sample 2 | extracted |
+| offset_untrimmed (reported) | none | mean 0.17 mV, sigma 7.59 mV | | typical | extracted |
+| trim_span | at least 40 mV | least 46.2 mV | 6.2 mV | slow_cold, sample 7 | extracted |
+| input_noise (reported, an estimate from .noise) | none | 273 uV rms | | typical | extracted |
 | hold_margin | at least 120 mV | worst 376 mV | 256 mV | fast_hot at 1.08 V | schematic |
 | read_margin | at least 120 mV | worst 376 mV | 256 mV | fast_hot at 1.08 V | schematic |
 | read_equals_hold | within 2 mV | 0.001 mV | 2.0 mV | every corner | schematic |
-| read_leakage_ratio | at least 20 | 7932 | 7912 | fast_hot | schematic |
+| read_leakage_ratio | at least 20 | 7834 | 7814 | fast_hot, far cell | schematic |
 | logic_bench | no failure | 0 | met | Icarus, 33 searches | RTL around the model |
 | logic_reset | no unknown output | 0 | met | Icarus | RTL |
 | logic_route | no violation | 0 | met | stock OpenROAD flow | routed layout |
@@ -56,31 +56,40 @@ Only sram_column_sense is drawn. Every bench that holds it simulates its extract
 | logic_slack_fast | at least 0 ns | 0.118 ns (hold) | 0.118 ns | fast Liberty, 5% derate | routed layout |
 | write_margin (own) | at least 100 mV | worst 187 mV | 87 mV | sf_cold at 1.08 V | schematic |
 | write_time (own) | at most 1.0 ns | worst 0.41 ns | 0.59 ns | slow_cold at 1.08 V | schematic |
-| kick_mismatch_64 (own) | at most 3 mV | worst 0.59 mV | 2.41 mV | slow_cold | extracted |
-| search_shift (own) | 0.45 to 0.55 steps | 0.464 to 0.513 | 0.014 steps | sf_cold (lowest), fast_hot (highest) | extracted |
-| trim_step_typical (own) | 4.1 to 6.85 mV | 5.48 mV | 1.37 mV | typical | extracted |
+| kick_mismatch_64 (own, on the pending list) | at most 3 mV | worst 30.5 mV | missed by 27.5 mV | slow_cold, read of a 0 | extracted |
+| search_shift (own) | 0.45 to 0.55 steps | 0.465 to 0.512 | 0.015 steps | sf_cold (lowest), fast_hot (highest) | extracted |
+| trim_step_typical (own) | 4.1 to 6.85 mV | 5.51 mV | 1.34 mV | typical | extracted |
 | input_noise_fast_hot (own, reported) | none | 357 uV rms | | fast_hot | extracted |
 | foot_leakage_cut (own) | at least 2 | 2.13 | 0.13 | fast_hot | schematic |
-| foot_vgnd_rise (own) | at most 50 mV | 42.7 mV | 7.3 mV | fast_hot | schematic |
-| read_margin_sae_one (own) | at least 14 mV | 447 mV | 433 mV | slow_cold (625 mV at fast_hot) | extracted |
-| read_margin_sae_zero (own) | at least 14 mV | 76.1 mV | 62.1 mV | slow_cold (96.7 mV at fast_hot) | extracted |
-| read_access_slow_hot (own) | at most 4.0 ns | 3.71 ns | 0.29 ns | slow_hot | extracted |
+| foot_vgnd_rise (own) | at most 50 mV | 48.5 mV | 1.5 mV | fast_hot, far cell | schematic |
+| read_margin_sae_one (own) | at least 130 mV | 249 mV | 119 mV | slow_hot, far cell, six corners | extracted |
+| read_margin_sae_zero (own) | at least 14 mV | 74.9 mV | 60.9 mV | slow_cold, far cell, six corners | extracted |
+| weak_read_one_16 (own) | at least 14 mV | 148 mV | 134 mV | slow_hot (207 mV at slow_cold) | extracted |
+| weak_read_one_64 (own) | at least 14 mV | 32.6 mV | 18.6 mV | slow_hot (63.5 mV at slow_cold) | extracted |
+| sae_delay_calibration (own) | at least 0.5 ns | 1.156 ns | 0.656 ns | fast_hot (2.310 ns at slow_cold) | extracted |
+| sae_delay_calibration_short (own) | at least 0.5 ns | 1.063 ns | 0.563 ns | fast_hot | extracted |
+| rwlr_lag (own) | at least 0 ps | 5.2 ps | 5.2 ps | fast_hot, six corners | schematic |
+| read_access_slow_hot (own) | at most 4.0 ns | 2.99 ns | 1.01 ns | slow_hot | extracted |
 | hold_at_0v8 (stretch) | 256 bits | 256 | met | typical, held at 0.8 V | schematic |
 | read_at_0v95 (stretch) | 256 bits | 256 | met | typical, calibrated, written and read at 0.95 V | extracted |
 
-signoff/column_sense.toml judges the drawn column alone. In the same CI run it ends SIGNOFF PASS. drc and lvs pass, and these rows hold at typical, slow_cold and fast_hot.
+signoff/column_sense.toml judges the drawn column alone. In the same CI run drc and lvs pass, and these rows run at typical, slow_cold and fast_hot. Both configurations end SIGNOFF OPEN, since kick_mismatch and kick_mismatch_64 miss their 3 mV and stand on the pending list after three recorded attempts.
 
 | Row (own) | Limit | Figure | Margin | Where | View |
 |---|---|---|---|---|---|
 | column_reads | 3 reads | 3 | met | every corner | extracted |
 | ref_match | within 5% | 1.23% | 3.77% | slow_cold | extracted |
-| kick_mismatch | at most 3 mV | 1.08 mV | 1.92 mV | typical | extracted |
+| kick_mismatch (on the pending list) | at most 3 mV | 58.7 mV | missed by 55.7 mV | slow_cold, read of a 0 | extracted |
 | nplus_tie_distance (LU.b) | at most 20 um | 3.55 um | 16.45 um | drawn GDS | layout |
 | wide_space_violations | none | 0 | met | drawn GDS | layout |
 
+The kick rows now take the SAE kick with RBL at its precharge level and REF at VREF, the state of a read of a 0. The input device on the higher RBL takes more channel charge and kicks its node harder, so the differential part grows with RBL less REF. It is 38.8 to 58.7 mV on 16 rows and 22.3 to 30.5 mV on 64 rows, against about 1 mV with both inputs at VREF, and the read margin rows count what it costs. doc/failures.rst gives the three attempts at a common-mode kick.
+
+offset_after_trim has its least margin at fast_hot sample 2, whose search ended on code 15 with an untrimmed offset of 1.37 mV and a step of 7.55 mV, a code off the nearest. column_trim now fires SAE at the replica's delay at the corner, 1.063 ns at fast_hot against the delay chain's 1.4 ns, and the residuals there lean negative (mean -0.72 mV over the 12 seeds). With the chain's timing the worst seed was 3.79 mV in the CI run of commit fb7a4f5. We have not yet separated the cause.
+
 signoff's own table labels every row of signoff/sram16x16.toml as measured on the schematic, also those whose bench simulates the extracted column, so we read the view from each run's netlist. This stands on the pending list.
 
-Four planted faults are caught by signoff's faults check. search_unit_long, a search unit drawn 0.50u long instead of 0.40u, moves search_shift out of its limits. msb_unit_wide draws the DAC's MSB units 0.28u a finger instead of 0.27u, which moves the trim step that the model takes to 8.36 mV at typical, outside trim_step_typical. upper_ties_dropped leaves the substrate ties off the three upper VSS rails of the layout, and the own rule script then finds N+ 22.4 um from a tie. last_trial_early ends the search one bit early in the controller, and logic_bench counts 270 failures, the columns that miss their nearest code.
+Five planted faults are caught by signoff's faults check. search_unit_long, a search unit drawn 0.50u long instead of 0.40u, moves search_shift out of its limits. msb_unit_wide draws the DAC's MSB units 0.28u a finger instead of 0.27u, which moves the trim step that the model takes outside trim_step_typical. upper_ties_dropped leaves the substrate ties off the three upper VSS rails of the layout, and the own rule script then finds N+ 22.4 um from a tie. last_trial_early ends the search one bit early in the controller, and logic_bench counts the columns that miss their nearest code. replica_precharge_inverted drives the replica's precharge gate through an inverter, so RBLR is not restored before the edge, SAE fires with the clock, and read_path's calibration cycle finds no SAE.
 
 ### Drawn column
 
@@ -114,9 +123,9 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro for chip simulations, with the macro's ports and VDD and VREF as reals. It runs the real start-up controller on decisions made from each column's offset, trim step and SRCH shift, and times a read from the RWL delay, RBL falling at the cell current over the bitline capacitance less the leakage, SAE once the replica bitline has fallen to the detector's switching point at its stacks' current, the SAE kicks on RBL and REF, the StrongARM's resolution time against its input and the output delay into the load on Q. A column whose code rails at 0 or 31 raises a bit of `railed` and prints a warning. doc/datasheet.rst tells how to use it.
 
-model_compare fits its parameters at each corner from two short block decks (the control with the decoder, the replica and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 36 ns. At slow_cold in the CI run it gives 3.324 ns for a falling Q and 3.402 ns for a rising Q, against 3.316 and 3.301 ns in critical_read, so the worse edge is 2.6% slower in the preset read. We have not found why the rising edge differs (presetting every VGND to 0 gave 3.405 ns). The model gives 3.318 ns there, and its error is 2.47% against the preset read.
+model_compare fits its parameters at each corner from two short block decks (the control with the decoder, the replica and one row, and one extracted column with its cells and REF tile), runs the model's critical read in Icarus, and runs one read of the critical path on the transistors from a preset state. That read takes critical_read's netlist from benches/critical_read.sp, extracted column included, presets every cell and the output latches, and runs 5.5 ns instead of 36 ns. At slow_cold in the CI run it gives 2.920 ns for a falling Q and 2.966 ns for a rising Q, against 2.872 and 2.850 ns in critical_read, so the worse edge is 3.3% slower in the preset read. We have not found why the preset read is slower (presetting every VGND to 0 gave no change in an earlier design). The preset read needs a shunt of 1 TOhm on every node to find its operating point with the row wires' segments. The model gives 2.928 ns there, and its error is 1.28% against the preset read. The model's SAE comes from the replica's fit: RBLR's fall from the control deck's RWLR and DONE edges and RBLR's level when DONE crosses half the supply, against four bitlines' load and 20 stacks at the fitted cell current, then the detector's and SAE buffer's delay.
 
-Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit fb7a4f5 the residual stays within 4.73 mV at every corner and no code rails (doc/records/model_offsets.txt), and the drift moves a trimmed offset by -2.63 to 2.03 mV, with the worst residual at -5.62 mV at 105 C (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model, with the slow_cold parameters of the CI run of commit fb7a4f5, then reads its 1 in 3.305 ns instead of 3.275 ns, while the read of a 0 stays the worse edge at 3.318 ns (doc/records/model_weak_cell.txt).
+Records too long for the transistors run on the model. `make model-offsets` runs the search on 1,000 macros of 16 columns at each corner with the untrimmed spread, the steps and the noise of a signoff run, and `make model-drift` takes the codes found at 27 C to -40 and 105 C at typical. On the spread of the CI run of commit 9a9f4fa the residual stays within 4.89 mV at every corner and no code rails (doc/records/model_offsets.txt). The drift moves a trimmed offset by -3.26 to 2.40 mV, and at 105 C one column of the 16,000 ends at -6.28 mV, outside the 6 mV that the specification holds at the calibration temperature (doc/records/model_drift.txt). `make model-weak-cell` scales the cell current of the slow_cold parameters and the replica's current ratio by its inverse, so that one cell weakens while the replica keeps its current. A cell at -3 sigma gives about 0.73 of the nominal read current on the schematic, and the model, with the slow_cold parameters of the same run, then reads its 1 in 2.910 ns instead of 2.882 ns, since SAE stays where the replica puts it and only the StrongARM takes longer, while the read of a 0 stays the worse edge at 2.928 ns (doc/records/model_weak_cell.txt).
 
 ### Start-up logic
 
@@ -141,29 +150,30 @@ logic_flow takes the controller through the kit's stock OpenROAD flow with the s
 | `make model-offsets`, `make model-drift`, `make model-weak-cell` | The model's records from a signoff run (MODEL_CI_RUN, build/signoff/sram16x16 by default), written to doc/records/model_*.txt |
 | `make logic` | The three logic benches through `signoff sim` |
 
-`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit fb7a4f5, .ci/run took 32.5 minutes on 8 cores, and both configurations ended SIGNOFF PASS. The two `signoff run`s took 202.5 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 220. The CI run of the commit before it, whose low_hold still wrote every word and whose critical_read ran 6 ns longer, took 219.9 CPU minutes, with the macro runs at 25.8 to 26.6 minutes. The macro runs come to the 25 minutes a run that the budget plans for, and go past it in some runs, which stands on the pending list.
+`make test` needs `signoff`, the project's sign-off command, on the PATH. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. On a clean clone of commit 9a9f4fa, .ci/run took 33.4 minutes on 8 cores with six signoff runs at once, and both configurations ended SIGNOFF OPEN, with only the two kick rows open. The two `signoff run`s took 166.0 CPU minutes (user and system time of signoff and every simulator, as bash's time reports it) against the budget of 180, 160.5 of them for signoff/sram16x16.toml. The CI run of commit cf2bb3c before it ran eight at once and took 190.5 CPU minutes, with each macro run at 23 minutes where one alone took 17.6.
 
 Other tools that the build uses are ngspice 45 with its Icarus bridge (ivlng), Icarus Verilog, KLayout with IHP's PCells, Magic and Netgen (through signoff), OpenROAD and Yosys with the stock OpenROAD flow (found through FLOW_HOME), GNU make and Python 3 with NumPy, pytest and the klayout module. The kit is found through PDK_ROOT.
 
 ## Run times
 
-Each ngspice run takes one thread. The macro, low_hold and low_read times below are the analysis times that ngspice reported in the CI run of commit fb7a4f5, with 8 runs at once on 8 cores, and the figure moves with the load on the machine. In the CI run of commit 98d06e2 the macro runs took 29.9 to 31.1 minutes. The shorter benches report no analysis time there, so their times are the CPU times of `signoff sim` runs of the same design while we worked, and logic_flow's is the flow's own figure in the CI run. In those CI runs the extracted column kept each finger as its own device, 176 transistors against 85 in the schematic, and the macro runs took 18.2 to 19.2 minutes on the schematic in the CI run of commit a090fd9.
+Each ngspice run takes one thread. The times below are the wall time of each run folder, from its first file to its last, in the CI run of commit 9a9f4fa, with six runs at once on 8 cores, where a run has a core to itself and the wall time stands for its CPU time. The figure moves with the load on the machine, and a run alone takes less (a macro run at typical took 17.6 CPU minutes with three to five others running). logic_flow runs on two threads.
 
-| Bench | CPU time a run | Runs in CI |
+| Bench | Time a run | Runs in CI |
 |---|---|---|
-| macro | 24.1 to 25.1 minutes | 3 |
-| low_hold | 8.6 minutes | 1 |
-| low_read | 15.9 minutes | 1 |
-| critical_read | about 5 minutes | 2 |
-| model_compare | about 2.6 minutes | 6 |
-| column_trim | about 57 seconds | 60 |
-| cell_margin | about 5 seconds | 120 |
-| trim_step | about 20 seconds | 5, and 5 more under the planted fault |
-| read_path | about 1 minute | 2 |
-| column_read (signoff/column_sense.toml) | about 66 seconds | 3 |
+| macro | 20.5 to 21.4 minutes | 3 |
+| low_hold | 6.7 minutes | 1 |
+| low_read | 13.7 minutes | 1 |
+| critical_read | 3.4 to 4.7 minutes | 2 |
+| model_compare | 1.8 to 2.0 minutes | 6 |
+| column_trim | 38 to 59 seconds | 60 |
+| cell_margin | about 3 seconds | 120 |
+| read_path | 60 to 69 seconds | 6 |
+| weak_read_16, weak_read_64 | 35 to 55 seconds | 4 |
+| trim_step | about 22 seconds | 5, and 5 more under the planted fault |
+| column_read (signoff/column_sense.toml) | about 105 seconds | 3 |
 | bitline_leakage, sense_noise, column_64 | under 1 minute | 6 |
-| logic_flow | 89 seconds, on two threads | 1 |
-| logic_bench, logic_reset | about 2 seconds | 2, and 1 more under the planted fault |
+| logic_flow | 68 seconds | 1 |
+| logic_bench, logic_reset | under a second | 2, and 1 more under the planted fault |
 
 The macro bench holds 57 cycles: 8 for power-up, reset and calibration, one read of a word preset by .ic, 32 for the alternating writes and reads, and 16 for the second read. The 512 bits of the function rows need 32 reads and every word needs its write, so the 48 access cycles are the floor, and power-up and calibration cost about what 7 access cycles do. The whole-array decks use the KLU solver, a reltol of 1e-3, the trapezoidal rule with a largest step of 200 ps, a trtol and xtrtol of 8 (ngspice otherwise drops trtol to 1 for the whole circuit when d_cosim is present) and a shunt of 1 TOhm on every node, without which the row wires' floating segments stall the operating point. A trtol of 10 misread zeros at fast_hot. column_trim and trim_step leave out the controller's 75 output buffers of the other 15 columns, and trim_step leaves out the controller.
 
