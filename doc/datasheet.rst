@@ -149,7 +149,7 @@ The offset of a column is V(RBL) less V(REF) at the latch's trip point, just bef
 Margins
 ~~~~~~~
 
-The cell's hold and read static noise margins are equal by construction, since the storage nodes drive only the gate of the read stack, and read_equals_hold shows it seed by seed. The butterflies below are the 24 seeds at typical and 1.08 V. The read margin at SAE is the least difference between RBL and REF from the SAE edge until the StrongARM has resolved, in each direction, on one column without mismatch. Its design minimum of 14 mV covers the limit of the trimmed offset, three times the noise budget of 1 mV rms, and 5 mV for the latch to resolve in time.
+The cell's hold and read static noise margins are equal by construction, since the storage nodes drive only the gate of the read stack, and read_equals_hold shows it seed by seed. The butterflies below are the 24 seeds at typical and 1.08 V. The read margin at SAE is the least difference between RBL and REF from the SAE edge until the StrongARM has resolved, in each direction, at the far cell of the row wires on one column without mismatch, at all six corners. The design minimum of 14 mV covers the limit of the trimmed offset, three times the noise budget of 1 mV rms, and 5 mV for the latch to resolve in time. The read of a 1 must also keep the loss to a weak cell, a fast replica and a low detector trip, so its minimum is 130 mV, as the section Replica timing budget derives.
 
 .. figure:: hold_butterfly.png
    :alt: hold butterflies of 24 seeds at typical and 1.08 V
