@@ -297,4 +297,4 @@ Timing of the replica in read_path at the far cell, from the rising edge of CLK,
 | read of a 0, least margin        | 88.5 mV     | 75.8 mV     | 97.8 mV     | 79.7 mV     | 94.6 mV     | 90.6 mV     |
 +----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
 
-critical_read gives a read access of 2.876 ns at slow_cold and 2.993 ns at slow_hot (signoff sim's decks, run while working), against 3.32 ns at slow_cold with the delay chain.
+critical_read gives a read access of 2.872 ns at slow_cold and 2.991 ns at slow_hot in the clean-clone CI run of commit 9a9f4fa, against 3.32 ns at slow_cold with the delay chain. The datasheet's tables above give the replica's timing and the margins at every corner from the same run, and the model table gives the access of the preset read at every corner.
