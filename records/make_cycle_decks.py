@@ -96,12 +96,7 @@ def decoder64():
     ports = " ".join(["VDD VSS A5 A4 A3 A2 A1 A0 WPH RPH", bus("WWL", rows), bus("RWL", rows), bus("VGND", rows)])
     lines = [f".subckt sram64_decoder {ports}", "* 2-bit predecoders"]
     for low, group in ((0, "P"), (2, "R"), (4, "S")):
-        for bit in (low, low + 1):
-            lines.append(f"XI{bit} A{bit}_N A{bit} VDD VSS sg13g2_inv_1")
-        for line in range(4):
-            first = f"A{low + 1}" + ("" if line & 2 else "_N")
-            second = f"A{low}" + ("" if line & 1 else "_N")
-            lines.append(f"X{group}{line} {group}{line} {first} {second} VDD VSS sg13g2_and2_1")
+        lines += netlists.predecoder(low, group)
     lines.append("* row select and drivers")
     for row in range(rows):
         lines.append(f"XSEL{row} SEL{row} P{row % 4} R{row // 4 % 4} S{row // 16} VDD VSS sg13g2_and3_1")
