@@ -68,7 +68,7 @@ Only sram_column_sense is drawn. Every bench that holds it simulates its extract
 | weak_read_one_64 (own) | at least 14 mV | 32.6 mV | 18.6 mV | slow_hot (63.5 mV at slow_cold) | extracted |
 | sae_delay_calibration (own) | at least 0.5 ns | 1.156 ns | 0.656 ns | fast_hot (2.310 ns at slow_cold) | extracted |
 | sae_delay_calibration_short (own) | at least 0.5 ns | 1.063 ns | 0.563 ns | fast_hot | extracted |
-| rwlr_lag (own) | at least 0 ps | 5.2 ps | 5.2 ps | fast_hot, six corners | schematic |
+| rwlr_lag (own) | at least 0 ps | 5.2 ps | 5.2 ps | fast_hot, six corners | extracted |
 | read_access_slow_hot (own) | at most 4.0 ns | 2.99 ns | 1.01 ns | slow_hot | extracted |
 | hold_at_0v8 (stretch) | 256 bits | 256 | met | typical, held at 0.8 V | schematic |
 | read_at_0v95 (stretch) | 256 bits | 256 | met | typical, calibrated, written and read at 0.95 V | extracted |
