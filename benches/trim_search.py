@@ -27,6 +27,15 @@ def monotonic(trial):
     return run
 
 
+def halve(run, below, above, below_vin, above_vin):
+    """One trial at the middle of the bracket, and the half that still holds the trip point."""
+    middle = 0.5 * (below + above)
+    decision, vin = run(middle)
+    if decision:
+        return below, middle, below_vin, vin
+    return middle, above, vin, above_vin
+
+
 def measures(lines):
     """The 'name = number' lines of ngspice output, by lower-case name.
 
@@ -88,12 +97,7 @@ def bisect(trial, low, high, steps, resolution=None):
     below, above = low, high
     below_vin = above_vin = None
     for _ in range(steps):
-        middle = 0.5 * (below + above)
-        decision, vin = run(middle)
-        if decision:
-            above, above_vin = middle, vin
-        else:
-            below, below_vin = middle, vin
+        below, above, below_vin, above_vin = halve(run, below, above, below_vin, above_vin)
         if (resolution is not None and below_vin is not None and above_vin is not None
                 and above_vin - below_vin <= resolution):
             break
@@ -152,12 +156,7 @@ def walk(trial, start, step, limit, resolution):
             raise MeasurementError(f"walk still {1e3 * (above_vin - below_vin):.2f} mV wide after "
                                    f"{MAX_HALVINGS} halvings, over its resolution of {1e3 * resolution:.2f} mV")
         halvings += 1
-        middle = 0.5 * (below + above)
-        decision, vin = run(middle)
-        if decision:
-            above, above_vin = middle, vin
-        else:
-            below, below_vin = middle, vin
+        below, above, below_vin, above_vin = halve(run, below, above, below_vin, above_vin)
     return 0.5 * (below_vin + above_vin), 0.5 * (below + above)
 
 
