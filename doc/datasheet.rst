@@ -225,7 +225,7 @@ SAE is timed by a replica bitline. sram_replica holds a dummy row of 20 read sta
 
 When DONE rises a real RBL has fallen (VDD - Vtrip)/k, about 120 mV at 1.08 V, and it keeps falling while DONE passes the gate and the SAE buffer. Both parts follow the cell's current, so a weak cell loses margin in proportion. The budget takes each term as a bench stand-in and measures the read of a 1 with all of them at once.
 
-The spreads come from replica_spread over the 24 seeds that cell_margin uses (signoff sim run while working):
+The spreads come from replica_spread over the 24 seeds that cell_margin uses, on the schematic of the cell and the replica (signoff sim run while working):
 
 +-------------------------------------------+---------------+---------------+
 | Term                                      | slow_cold     | slow_hot      |
@@ -253,7 +253,7 @@ The spreads come from replica_spread over the 24 seeds that cell_margin uses (si
 | stand-in: a stack of RD 0.19u by 1.5u     | 1.87%         | 1.57%         |
 +-------------------------------------------+---------------+---------------+
 
-Each stand-in is at least its term at both corners, from replica_spread without mismatch. A trip 3 sigma high fires DONE when RBLR has fallen that much less, which at the replica's near-constant current is the same as a current higher by the shift over RBLR's swing to the trip, so the trip's stand-in is a current too. The trimmed residual of 6 mV, three times the 1 mV rms noise budget and 5 mV for the StrongARM to resolve give the 14 mV that the read must keep. The SAE kick and the leakage of the other cells are in the simulation. The read of a 1, REF less RBL, least from SAE until the StrongARM has resolved, at the far cell of the row wires (read_path and weak_read_16, signoff sim run while working):
+Each stand-in is at least its term at both corners, from replica_spread without mismatch. A trip 3 sigma high fires DONE when RBLR has fallen that much less, which at the replica's near-constant current is the same as a current higher by the shift over RBLR's swing to the trip, so the trip's stand-in is a current too. The trimmed residual of 6 mV, three times the 1 mV rms noise budget and 5 mV for the StrongARM to resolve give the 14 mV that the read must keep. The SAE kick and the leakage of the other cells are in the simulation. The read of a 1, REF less RBL, least from SAE until the StrongARM has resolved, at the far cell of the row wires, with the extracted column (read_path and weak_read_16, signoff sim run while working):
 
 +----------------------------------------+---------------+---------------+
 | Read of a 1                            | slow_cold     | slow_hot      |
@@ -275,7 +275,7 @@ We chose k = 5 because most of the real RBL's fall by SAE comes after DONE, whil
 
 RWLR must never lead a real RWL, and each picosecond that it trails adds to the access. RPH drives 16 row drivers through a buf_4, while RWLR_EN drives one row driver and its wire, so no kit buffer matches RPH at every corner: a buf_2 led by up to 7.1 ps at fast_hot and a buf_1 trailed by 124 ps at slow_cold. A poly resistor between a buf_2 and RWLR_EN's wire adds a delay that hardly follows the devices' corner, and RWLR trails at every corner.
 
-Timing of the replica in read_path at the far cell, from the rising edge of CLK, and the least margins of both reads (signoff sim run while working):
+Timing of the replica in read_path at the far cell, from the rising edge of CLK, and the least margins of both reads, with the extracted column (signoff sim run while working):
 
 +----------------------------------+-------------+-------------+-------------+-------------+-------------+-------------+
 | Figure                           | typical     | slow_cold   | fast_hot    | sf_cold     | fs_hot      | slow_hot    |

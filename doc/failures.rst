@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, at the time of the fix. They are on the schematic, except in the last four entries, which are on the extracted column.
+Each entry is a failure that we met while building the macro, with its cause and the fix that is now in the design. The figures come from `signoff sim signoff/sram16x16.toml BENCH --corner CORNER` runs of the bench that each entry names, at the time of the fix. Before the entry Wiring on the integrating nodes they are on the schematic. From that entry on, a figure whose bench holds sram_column_sense is on its extracted netlist, and the others are on the schematic. The logic entries are on the RTL.
 
 Read stack too strong
 ---------------------
@@ -209,21 +209,21 @@ Layout builds that deleted each other's files
 A clean-clone CI run failed at random in signoff's faults check, which rebuilds the layout in several fault copies at once. The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder, so one KLayout process deleted a module that another was importing (`FileNotFoundError` on a file named after the varicap PCell, and then a failed fault build). Six builds at once sharing /tmp failed 5 times in 30, and with a temporary folder each none of 30 failed. The layout rule of the Makefile now gives every KLayout run that draws with the PCells a folder of its own through TMPDIR.
 
 Kick that is not common mode in a read of a 0
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+---------------------------------------------
 
 The kick rows first took the SAE kick with RBL and REF both at VREF, where it matches by construction (about 1 mV). Taken in the state of a read of a 0, with RBL at its precharge level and REF 150 mV lower, the input device on RBL sits further into inversion, takes more channel charge when the tail turns on, and kicks its node harder. On the extracted column the differential part is 38.7 mV at fast_hot and 58.4 mV at slow_cold on 16 rows, and 30.5 mV at slow_cold on 64 rows, against the own rows' 3 mV. The part scales with RBL less REF and vanishes at the trip point, so it costs the read margin rather than the offset, and read_margin_sae_zero counts it. We tried three fixes on the column (column_read and column_64 through `signoff sim`, read_path, trim_step and column_trim where they bear). A cross-coupled capacitor from each input to the other side's integrating node cancels the kick at one corner only, since the value that cancels it moves from 5.53 fF at slow_cold to 6.44 fF at fast_hot. With 4 fF between RBL and REF added it held 2.95 mV with ideal capacitors, but 5.9 to 7.9 mV once the capacitors follow the kit's MIM corners, and it cut the span at slow_cold to 41.8 mV. Halving the input pair cut the differential part by a third and pushed the trim step past its budget. About 28 fF of MIM on each input cut it by 40% and took 400 mV from the read of a 1 at slow_cold. Meeting 3 mV needs about a twentieth of today's differential charge, out of reach of this input stage, so kick_mismatch and kick_mismatch_64 stand on the pending list with their best figures.
 
 Operating point lost to the row wires' segments
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+-----------------------------------------------
 
 Once the array carried each row wire as 16 segments of 5.5 or 0.88 ohm, the transient's operating point of the whole-array decks failed. critical_read at slow_cold went through dynamic and true gmin stepping and source stepping, all failed, and ngspice fell back to a transient operating point, 14 minutes into the run. model_compare's preset read stopped on a time step too small after 9 CPU minutes. A plain .op of the same deck converged at once, and so did the transient with the old lumped array, so the cells' .ic on a chain of floating low-ohm segments was the trouble. A shunt of 1 TOhm from every node to ground (`.option rshunt=1e12`) lets both find their operating point at once. It draws 1.3 pA at 1.32 V from a node, against 6.6 nA of leakage on an RBL at fast_hot.
 
 Replica word line ahead of the real one
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+---------------------------------------
 
 RWLR must never rise before the far cell's RWL, or the replica starts its fall early and SAE fires before a real RBL has moved as far. With RWLR_EN through a buf_2, read_path at the far cell found RWLR 7.1 ps ahead at fast_hot, 5.9 ps at sf_cold and 2.4 ps at typical. A buf_1 put it 34 to 124 ps behind, which cost about 0.12 ns of access at slow_cold (3.023 ns against the 2.9 ns target). A gate load on the buf_2 or a buf_4 with a copy of RPH's fan-out added a delay that followed the corner, 3 to 10 ps at fast_hot against 29 to 30 ps at slow_cold. A poly resistor after the buf_2 adds the flattest delay, 9.5 ps at fast_hot and 15 ps at slow_cold, and RWLR now trails by 5.2 to 24.3 ps over the six corners. We then made the replica k = 5, which brings SAE 29 ps sooner at slow_cold for 23 mV less margin in the read of a 1, and critical_read gives 2.876 ns at slow_cold and 2.993 ns at slow_hot. Figures from read_path and critical_read runs of `signoff sim` and of their generated decks while we worked.
 
 A clean-clone CI run over its budget, with a stale name in the logic bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+---------------------------------------------------------------------------
 
 The first clean-clone CI run with the replica (commit cf2bb3c) failed twice over. logic_bench did not compile, since it read the model's SAE time as a variable after the model had made it a function of the replica, and so the planted fault last_trial_early could catch nothing. The two signoff runs also took 190.5 CPU minutes against 180, with the three macro runs at 23 minutes each where one alone took 17.6. logic_bench now calls the function. cell_margin's write deck took steps of 10 ps through 11.5 ns, where the write is quiet most of the time; steps of up to 100 ps halve it and move write_time by under 1 ps. column_64 gained the same and its kicks moved by 0.1 mV. The same change in column_read moved its quick trim step estimate by 3%, and in model_compare's column deck the leakage fit by 10%, so those two keep their steps. CI now runs six signoff runs at once instead of eight, since eight runs at once on eight cores cost each run about a quarter more CPU time.
